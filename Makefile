@@ -1,0 +1,94 @@
+# ============================================================================
+# Makefile    padtrim build, benches and tests
+# ============================================================================
+
+SHELL      := /bin/bash
+.SHELLFLAGS := -eu -o pipefail -c
+
+PYTHON     ?= python3
+CONFIG     := signoff/padtrim.toml
+CORNER     ?= tt
+BUILD      := build
+LOGIC      := $(BUILD)/logic
+KIT_HD     := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
+KIT_V      := $(KIT_HD)/verilog/primitives.v $(KIT_HD)/verilog/sky130_fd_sc_hd.v
+RTL        := rtl/padtrim_logic.sv
+BENCHES    := channel step loop droop power noise core comparator
+
+export TMPDIR := /tmp
+
+.PHONY: all logic logic-bench test signoff $(addprefix sim-,$(BENCHES)) late-ibias clean
+
+all: logic
+
+# ----------------------------------------------------------------------------
+# Logic: one slice for the transistor benches, four for the group
+# ----------------------------------------------------------------------------
+
+logic: $(LOGIC)/padtrim_logic.spice $(LOGIC)/padtrim_logic4.v
+
+$(LOGIC)/padtrim_logic.json: $(RTL) scripts/synth_logic.tcl
+	@mkdir -p $(LOGIC)
+	CHANNELS=1 OUT=$(LOGIC)/padtrim_logic yosys -q -l $(LOGIC)/synth1.log -c scripts/synth_logic.tcl
+
+$(LOGIC)/padtrim_logic4.v: $(RTL) scripts/synth_logic.tcl
+	@mkdir -p $(LOGIC)
+	CHANNELS=4 OUT=$(LOGIC)/padtrim_logic4 yosys -q -l $(LOGIC)/synth4.log -c scripts/synth_logic.tcl
+
+$(LOGIC)/padtrim_logic.spice: $(LOGIC)/padtrim_logic.json scripts/netlist_to_spice.py
+	$(PYTHON) scripts/netlist_to_spice.py $< $(KIT_HD)/spice/sky130_fd_sc_hd.spice \
+	    --top padtrim_logic --rtl $(RTL) --output $@
+
+# ----------------------------------------------------------------------------
+# Logic bench: self-checking run of four slices, reset test of RTL and gates
+# ----------------------------------------------------------------------------
+
+LOGIC_SIM := $(BUILD)/logic-sim
+
+logic-bench: logic
+	@mkdir -p $(LOGIC_SIM)
+	@iverilog -g2012 -o $(LOGIC_SIM)/logic_tb.vvp $(RTL) bench/logic/channel_model.sv bench/logic/logic_tb.sv
+	@vvp -n $(LOGIC_SIM)/logic_tb.vvp > $(LOGIC_SIM)/logic_tb.log
+	@grep -E '^(FAIL|failures)' $(LOGIC_SIM)/logic_tb.log || true
+	@grep -q '^failures = ' $(LOGIC_SIM)/logic_tb.log
+	@total=0; \
+	for view in rtl1 rtl4 gates1 gates4; do \
+	    slices=$${view: -1}; \
+	    case $$view in \
+	        rtl*)   sources="$(RTL)"; defines="" ;; \
+	        gates1) sources="$(KIT_V) $(LOGIC)/padtrim_logic.v"; defines="-DFUNCTIONAL -DUNIT_DELAY=#1 -DGATES" ;; \
+	        gates4) sources="$(KIT_V) $(LOGIC)/padtrim_logic4.v"; defines="-DFUNCTIONAL -DUNIT_DELAY=#1 -DGATES" ;; \
+	    esac; \
+	    iverilog -g2012 $$defines -Preset_tb.CHANNELS=$$slices -s reset_tb \
+	        -o $(LOGIC_SIM)/reset_$$view.vvp $$sources bench/logic/reset_tb.sv 2> $(LOGIC_SIM)/reset_$$view.build.log; \
+	    vvp -n $(LOGIC_SIM)/reset_$$view.vvp > $(LOGIC_SIM)/reset_$$view.log; \
+	    count=$$(sed -n 's/^unknown_outputs = \([0-9]\+\)$$/\1/p' $(LOGIC_SIM)/reset_$$view.log); \
+	    [ -n "$$count" ] || { echo "reset test $$view printed no count" >&2; exit 1; }; \
+	    echo "reset test $$view: $$count unknown output bits"; \
+	    total=$$((total + count)); \
+	done; \
+	echo "unknown_outputs = $$total"
+
+# ----------------------------------------------------------------------------
+# Benches at one corner, while designing
+# ----------------------------------------------------------------------------
+
+$(addprefix sim-,$(BENCHES)): sim-%: logic
+	signoff sim $(CONFIG) $* --corner $(CORNER)
+
+# Recorded run: IBIAS arrives 9 us late
+late-ibias: logic
+	signoff sim $(CONFIG) late_ibias --corner tt | tee runs/late_ibias.txt
+
+# ----------------------------------------------------------------------------
+# Tests and sign-off
+# ----------------------------------------------------------------------------
+
+test: logic
+	$(PYTHON) -m pytest -q tests
+
+signoff: logic
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf $(BUILD)
