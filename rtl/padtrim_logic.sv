@@ -272,7 +272,6 @@ module padtrim_logic #(
 
     for (genvar c = 0; c < CHANNELS; c++) begin : slice
         logic [10:0] code_q;
-        logic [10:0] dac_q;
         logic [3:0]  trim_q;
         logic [3:0]  trim_out;
         logic [1:0]  reload_step;
@@ -328,7 +327,6 @@ module padtrim_logic #(
                 done_flag[c]  <= 1'b0;
                 fail_flag[c]  <= 1'b0;
                 code_q        <= 11'd0;
-                dac_q         <= 11'd0;
                 trim_q        <= 4'd0;
                 trim_out      <= 4'd0;
                 reload_step   <= 2'd0;
@@ -356,7 +354,6 @@ module padtrim_logic #(
                 // Plates, trim and resets by state
                 case (state_next)
                     CH_SEQ: begin
-                        dac_q    <= 11'd0;
                         flt_q    <= 1'b1;
                         sel_q    <= 1'b1;
                         if (run_test) begin
@@ -369,7 +366,6 @@ module padtrim_logic #(
                         ry_q     <= seq_next_start;
                     end
                     CH_RELOAD: begin
-                        dac_q    <= 11'd0;
                         flt_q    <= 1'b0;
                         sel_q    <= forced;
                         if (start_reload) trim_out <= trim_want;
@@ -377,14 +373,12 @@ module padtrim_logic #(
                         ry_q     <= !(!start_reload && reload_step >= 2'd1);
                     end
                     CH_NORMAL: begin
-                        dac_q    <= write_hit ? code : code_q;
                         flt_q    <= 1'b0;
                         sel_q    <= forced;
                         rx_p     <= 1'b0;
                         ry_q     <= 1'b0;
                     end
                     default: begin
-                        dac_q    <= 11'd0;
                         flt_q    <= 1'b0;
                         sel_q    <= forced;
                         trim_out <= 4'd0;
@@ -394,11 +388,14 @@ module padtrim_logic #(
                 endcase
             end
 
-        // Slice outputs
+        // Slice outputs; a code write reaches the plates at the edge that takes it
         logic in_seq;
-        assign in_seq = ch_state[c] == CH_SEQ;
+        logic in_normal;
+        assign in_seq    = ch_state[c] == CH_SEQ;
+        assign in_normal = ch_state[c] == CH_NORMAL;
 
-        assign dac[c*11 +: 11] = in_seq ? {5'd0, plate_b_n, {5{!plate_b_n}}} : dac_q;
+        assign dac[c*11 +: 11] = in_seq    ? {5'd0, plate_b_n, {5{!plate_b_n}}}
+                               : in_normal ? code_q : 11'd0;
         assign term[c]         = in_seq && !plate_b_n;
         assign flt[c]          = flt_q;
         assign trim[c*4 +: 4]  = trim_out;

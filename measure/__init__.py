@@ -1,0 +1,1 @@
+"""Measurements of the padtrim benches, run as signoff post scripts."""
