@@ -1,0 +1,28 @@
+padtrim droop: a near full-scale code held for 100 us
+
+* ============================================================================
+* droop.sp    hold droop with the clock running, trim forced
+* ============================================================================
+
+* The trim code is forced through TEST from reset, which skips calibration;
+* codes still reach the plates in test mode.
+
+.include circuit/padtrim_top.spice
+.include circuit/padtrim_channel.spice
+.include bench/fixture.inc
+.include bench/stimulus/droop_inputs.inc
+
+.control
+save v(out)
+tran 2n 112.0u
+
+* Endpoints, then the held code at both ends of 100 us, at like clock phases
+meas tran level_0    avg v(out) from=7.20u   to=8.00u
+meas tran level_2047 avg v(out) from=9.20u   to=10.00u
+meas tran held_start avg v(out) from=11.75u  to=12.00u
+meas tran held_end   avg v(out) from=111.75u to=112.00u
+echo "held_code = 2000"
+echo "held_time = 100e-6"
+.endc
+
+.end
