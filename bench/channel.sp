@@ -4,14 +4,12 @@ padtrim channel: power-up, calibration, coded outputs
 * channel.sp    whole channel from power-up through calibration
 * ============================================================================
 
-.include circuit/padtrim_top.spice
-.include circuit/padtrim_channel.spice
 .include bench/fixture.inc
 .include bench/stimulus/channel_inputs.inc
 
 .control
 save v(out) v(done) v(rst_n) v(xdut.t0) v(xdut.t1) v(xdut.t2) v(xdut.t3)
-tran 1n 45.3u
+tran 10n 45.3u 0 50n
 
 * Calibration
 meas tran t_reset when v(rst_n)=0.8 rise=1

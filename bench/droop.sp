@@ -7,14 +7,12 @@ padtrim droop: a near full-scale code held for 100 us
 * The trim code is forced through TEST from reset, which skips calibration;
 * codes still reach the plates in test mode.
 
-.include circuit/padtrim_top.spice
-.include circuit/padtrim_channel.spice
 .include bench/fixture.inc
 .include bench/stimulus/droop_inputs.inc
 
 .control
 save v(out)
-tran 2n 112.0u
+tran 10n 112.0u 0 50n
 
 * Endpoints, then the held code at both ends of 100 us, at like clock phases
 meas tran level_0    avg v(out) from=7.20u   to=8.00u

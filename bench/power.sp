@@ -4,14 +4,12 @@ padtrim power: full-scale updates at 1 MS/s after calibration
 * power.sp    mean power of supply, references and bias
 * ============================================================================
 
-.include circuit/padtrim_top.spice
-.include circuit/padtrim_channel.spice
 .include bench/fixture.inc
 .include bench/stimulus/power_inputs.inc
 
 .control
 save v(done) v(vdd_src) v(ibias) i(vvdd) i(vvrefp) i(vvrefn)
-tran 1n 36.0u
+tran 10n 36.0u 0 50n
 meas tran t_done when v(done)=0.8 rise=1
 
 * Four full-scale updates, one a microsecond

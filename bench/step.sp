@@ -4,14 +4,12 @@ padtrim step: full-scale steps into 5 pF through the logic
 * step.sp    full-scale steps up and down after calibration
 * ============================================================================
 
-.include circuit/padtrim_top.spice
-.include circuit/padtrim_channel.spice
 .include bench/fixture.inc
 .include bench/stimulus/step_inputs.inc
 
 .control
 save v(out) v(done)
-tran 1n 37.2u
+tran 10n 37.2u 0 50n
 meas tran t_done when v(done)=0.8 rise=1
 
 * Plates move at the rising edge that takes each write

@@ -1,0 +1,161 @@
+=============================
+padtrim design review results
+=============================
+
+1 Findings
+==========
+
+The plan was reviewed before design work by reviewers who had only the
+requirement and the plan. Each finding below gives the failing case, its
+severity, the fix now in the plan and the test or run that covers it. Where
+that test or run is not built yet, the entry says so and the item stands in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Met3 coupling of 2 to 3.4 fF from Y, the lower plates or the
+       termination into the floating bits 6 to 10 shifts every carry by
+       +0.6 to +1.05 LSB on the extracted core.
+     - Fatal on the extracted core
+     - Bit 5, lower array, termination, bridge and trim bank in one group
+       ringed by grounded dummies; coupling into bits 6 to 10 below 0.3 fF;
+       the model takes the measured coupling.
+     - Not built yet: the drawn core, its analog configuration and
+       carry_dnl on the extracted core (pending).
+   * - R2
+     - Resetting Y in each polarity kicks X by 41 fC with a
+       polarity-dependent sign; the final code lands 0.64 code low.
+     - Serious
+     - Y is reset only before the search and in the final reset; only X
+       is reset per polarity; the trim steps while X is held; buffer time
+       constant at most 40 ns at ss.
+     - Event order in ``rtl/padtrim_logic.sv``, checked by the logic
+       bench; carry_dnl and trim_code on the channel bench at every corner.
+   * - R3
+     - A 0.5 pF hold capacitor alone gives 49.7 uV at X, over the
+       48.8 uV row, and .noise in the integration state is undefined.
+     - Serious
+     - Hold capacitor at least 2 pF; figure from the track-state .noise
+       plus the latch's first-stage density over 1/(2 T_int), referred to
+       X, stated as an estimate.
+     - comparator_noise on the noise bench at every corner.
+   * - R4
+     - With the lvt pair's well on its common source, the pair leaves
+       saturation below X = 0.30 V at ff and 85 C.
+     - Serious
+     - Pair n-well on VDD; floor checked at ff, 85 C, 1.98 V and ceiling
+       at ss, 0 C, 1.62 V.
+     - DC sweep of X on the loop bench (input_low_v, input_high_v) at
+       every corner; function_corners at ff.
+   * - R5
+     - Four channels calibrated one after another need up to 404 cycles,
+       so 128 cycles cannot hold for the group.
+     - Serious
+     - The row is per channel from its own start; each slice has its own
+       done flag and DONE is their AND; the group time is a datasheet
+       figure.
+     - calibration_cycles on the channel bench; the logic bench checks
+       at most 128 cycles per slice of four.
+   * - R6
+     - Decisions made before the buffer has bias become votes; the final
+       code is 5 instead of 8 with CAL_FAIL low.
+     - Serious
+     - Code 0 is a self-test where both polarities must vote, otherwise
+       the search restarts, at most three times, then CAL_FAIL.
+     - Logic bench cases with the comparator stuck low and stuck high;
+       the recorded late-IBIAS channel run is not built yet (pending).
+   * - R7
+     - Releasing RST_N with TEST high ends the search at code 0 with DONE
+       high and CAL_FAIL low; a 4-bit vote count wraps at 32.
+     - Serious
+     - TEST freezes the stored trim codes and the vote counter; 6-bit
+       counter with the final code saturated at 15; CAL_FAIL at 0 or 15.
+     - Logic bench cases: reset released in test mode, saturation and
+       both ends.
+   * - R8
+     - A core-only block bench and the channel deck draw independent
+       mismatch for one seed, so model_agreement misses 11 to 30% of the
+       time.
+     - Serious
+     - The agreement bench measures bit weights and forced-trim carry
+       steps in one ngspice run.
+     - Not built yet: the agreement bench (pending).
+   * - R9
+     - The top-plate parasitic makes full scale about 1.174 V; a bench
+       that converts with 391 uV misstates every step by 3%.
+     - Minor
+     - Benches take the LSB from the measured endpoints; the datasheet
+       gives the span as built.
+     - The channel, step and droop benches print the span or LSB they
+       measured.
+   * - R10
+     - The divider pole at FB costs 12.9 degrees at a 40 Mrad/s
+       crossover and leaves 50.5 degrees.
+     - Minor
+     - FB pole at least seven times the crossover; a small MIM across the
+       upper resistor.
+     - phase_margin on the loop bench at every corner.
+   * - R11
+     - A droop run after a full calibration takes about 19 minutes on one
+       thread.
+     - Minor
+     - The droop bench forces the trim code through TEST from reset and
+       skips calibration.
+     - The droop bench; CI run time in the README.
+
+2 Second review
+===============
+
+A second reading of the plan and the specification, with nothing
+simulated, gave four more cases. Each is given with what was done.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - Case
+     - Failing case
+     - Fix
+     - Covered by
+   * - S1
+     - Writes only move bottom plates, so charge lost from X by leakage
+       is never restored; at the budgeted 6.5 pA the error grows by
+       0.5 LSB every 100 us.
+     - A per-channel refresh (REFRESH with ADDR): every plate to VREFN,
+       X and Y reset, stored code reloaded, no recalibration. The longest
+       refresh interval is given in the datasheet.
+     - Logic bench refresh case. A transistor bench of a code before and
+       after a refresh is not built yet (pending).
+   * - S2
+     - Leaving test mode restored the trim code but not the top-plate
+       charge that the test comparisons had reset, an error of about
+       90 LSB.
+     - Every change of a channel's effective trim code and every end of a
+       test comparison run goes through the final reset and reload; an
+       interrupted calibration restarts when TEST falls.
+     - Logic bench test-mode case (reset counted, trim and code checked
+       after TEST falls).
+   * - S3
+     - TEST made the sequencer repeat comparisons, so the droop bench held
+       no code and measured nothing.
+     - TEST forces the trim code and routes BUS to ATEST while codes still
+       reach the plates; comparisons run only while TEST_CMP is high.
+       The droop bench checks that OUT sits at the held code.
+     - Logic bench test-mode case; the droop measurement fails when OUT
+       is not at the held code.
+   * - S4
+     - The agreement row compared the channel with its own bit weights,
+       so a block-bench model that leaves out Cp,Y would still agree.
+     - The agreement bench must also run the model from the block-bench
+       parameters that inl_model uses, with mismatch off, and report the
+       larger of that gap and the seeded one.
+     - Not built yet: model and agreement benches (pending, with this
+       rule in the pending reason).
