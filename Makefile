@@ -25,7 +25,7 @@ all: logic
 # Logic: one slice for the transistor benches, four for the group
 # ----------------------------------------------------------------------------
 
-logic: $(LOGIC)/padtrim_logic.spice $(LOGIC)/padtrim_logic4.v
+logic: $(LOGIC)/padtrim_logic.spice $(LOGIC)/padtrim_logic4.v $(LOGIC)/padtrim_logic_cosim.vvp
 
 $(LOGIC)/padtrim_logic.json: $(RTL) scripts/synth_logic.tcl
 	@mkdir -p $(LOGIC)
@@ -38,6 +38,16 @@ $(LOGIC)/padtrim_logic4.v: $(RTL) scripts/synth_logic.tcl
 $(LOGIC)/padtrim_logic.spice: $(LOGIC)/padtrim_logic.json scripts/netlist_to_spice.py
 	$(PYTHON) scripts/netlist_to_spice.py $< $(KIT_HD)/spice/sky130_fd_sc_hd.spice \
 	    --top padtrim_logic --rtl $(RTL) --output $@
+
+# Event-driven view for the long benches: the same gates in Icarus through
+# d_cosim, with kit cells as transistors at every port
+$(LOGIC)/padtrim_logic_mixed.spice $(LOGIC)/padtrim_logic_cosim.v &: $(LOGIC)/padtrim_logic.json scripts/logic_cosim.py
+	$(PYTHON) scripts/logic_cosim.py $< --top padtrim_logic --rtl $(RTL) \
+	    --verilog $(LOGIC)/padtrim_logic_cosim.v --spice $(LOGIC)/padtrim_logic_mixed.spice
+
+$(LOGIC)/padtrim_logic_cosim.vvp: $(LOGIC)/padtrim_logic_cosim.v $(LOGIC)/padtrim_logic_mixed.spice
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -s padtrim_logic_cosim -o $@ \
+	    $(KIT_V) $(LOGIC)/padtrim_logic.v $<
 
 # ----------------------------------------------------------------------------
 # Logic bench: self-checking run of four slices, reset test of RTL and gates

@@ -5,6 +5,7 @@ padtrim channel: power-up, calibration, coded outputs
 * ============================================================================
 
 .include bench/fixture.inc
+.include bench/dut_mixed.inc
 .include bench/stimulus/channel_inputs.inc
 
 .control

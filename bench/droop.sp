@@ -8,6 +8,7 @@ padtrim droop: a near full-scale code held for 100 us
 * codes still reach the plates in test mode.
 
 .include bench/fixture.inc
+.include bench/dut_mixed.inc
 .include bench/stimulus/droop_inputs.inc
 
 .control

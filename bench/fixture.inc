@@ -2,7 +2,7 @@
 * fixture.inc    supply, references, bias, clock and load of padtrim_top
 * ============================================================================
 
-.include circuit/padtrim_top.spice
+.include circuit/padtrim_analog.spice
 .include circuit/padtrim_channel.spice
 .include circuit/padtrim_core_wires.spice
 
@@ -39,12 +39,6 @@ RRST    RST_SRC RST_N 50
 * Bias line and test pad loads
 COUT    OUT     0    5p
 CATEST  ATEST   0    2p
-
-XDUT    VDD 0 VREFP VREFN IBIAS CLK RST_N
-+       CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7 CODE8 CODE9 CODE10
-+       ADDR0 ADDR1 WE REFRESH TEST TEST_CMP TRIM_FORCE0 TRIM_FORCE1 TRIM_FORCE2 TRIM_FORCE3
-+       OUT ATEST DONE CAL_FAIL COMP_OUT
-+       padtrim_top
 
 * Status outputs into the next gate's input
 CDONE   DONE     0   20f

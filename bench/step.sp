@@ -5,6 +5,7 @@ padtrim step: full-scale steps into 5 pF through the logic
 * ============================================================================
 
 .include bench/fixture.inc
+.include bench/dut_mixed.inc
 .include bench/stimulus/step_inputs.inc
 
 .control

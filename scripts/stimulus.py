@@ -91,11 +91,11 @@ def step_schedule():
 
 
 def power_schedule():
-    """Full-scale toggling every fourth cycle, 1 MS/s, after calibration."""
-    events = []
+    """Forced trim from reset, then full-scale toggling every fourth cycle, 1 MS/s."""
+    events = force_trim(0.0, 8)
     for index in range(5):
-        events += write(31e-6 + index * 1e-6, 0 if index % 2 == 0 else 2047)
-    return events, 36e-6
+        events += write(6e-6 + index * 1e-6, 0 if index % 2 == 0 else 2047)
+    return events, 11e-6
 
 
 def droop_schedule():
