@@ -1,10 +1,11 @@
-padtrim noise: comparator input noise, estimated from .noise
+padtrim noise: comparator input and buffer output noise, estimated from .noise
 
 * ============================================================================
-* noise.sp    comparator input noise referred to the array
+* noise.sp    comparator and buffer noise from .noise
 * ============================================================================
 
 .include circuit/padtrim_comparator.spice
+.include circuit/padtrim_buffer.spice
 
 .option sparse
 
@@ -80,6 +81,24 @@ RCMPXSTB  cmp_time_ssrc   cmp_time_stb    50
 CCMPXOUT  cmp_time_out    0               5f
 XTIME     cmp_time_vdd 0 cmp_time_bus cmp_time_trk cmp_time_stb cmp_time_out padtrim_comparator
 
+* ----------------------------------------------------------------------------
+* Buffer
+* ----------------------------------------------------------------------------
+
+* Closed loop at mid-scale into the 5 pF bias line. The array is a floating
+* 6.7 pF node; the resistor that sets its operating point is noiseless, since
+* the array's reset noise is sampled once and is not part of this band.
+VBUFDD    buf_vdd         0               {vdd}
+IBUFB     0               buf_ibias       5u
+RBUFB     buf_ibias       0               10meg
+CBUFB     buf_ibias       0               1p
+VBUFX     buf_xsrc        0               dc 0.4 ac 1
+RBUFX     buf_xsrc        buf_x           1g noisy=0
+CBUFX     buf_x           0               6.7p
+XBUF      buf_vdd 0 buf_ibias buf_x buf_out buf_fb padtrim_buffer
+CBUFL     buf_out         0               5p
+CBUFW     buf_out         0               40f
+
 .control
 save v(cmp_time_vdd) v(cmp_time_out) v(xtime.release_b) v(xtime.latch_p) v(xtime.latch_n) v(xtime.ramp_inp) v(xtime.ramp_hold)
 tran 0.1n 2.8u
@@ -138,6 +157,11 @@ if $cmp_ok
 else
   echo "comparator timing copy made no clean decision, no figure"
 end
+
+* Buffer output noise, 10 Hz to 1 MHz
+noise v(buf_out) VBUFX dec 20 10 1meg 1
+let output_uv = onoise_total * 1e6
+echo "output_uv = $&output_uv"
 .endc
 
 .end
