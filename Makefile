@@ -8,6 +8,7 @@ SHELL      := /bin/bash
 PYTHON     ?= python3
 CONFIG     := signoff/padtrim.toml
 CORNER     ?= tt
+SAMPLES    ?= 0
 BUILD      := build
 LOGIC      := $(BUILD)/logic
 KIT_HD     := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
@@ -17,7 +18,7 @@ BENCHES    := channel step loop droop power noise core comparator
 
 export TMPDIR := /tmp
 
-.PHONY: all logic logic-bench test signoff $(addprefix sim-,$(BENCHES)) late-ibias clean
+.PHONY: all logic logic-bench test signoff $(addprefix sim-,$(BENCHES)) clean
 
 all: logic
 
@@ -84,11 +85,7 @@ logic-bench: logic
 # ----------------------------------------------------------------------------
 
 $(addprefix sim-,$(BENCHES)): sim-%: logic
-	signoff sim $(CONFIG) $* --corner $(CORNER)
-
-# Recorded run: IBIAS arrives 9 us late
-late-ibias: logic
-	signoff sim $(CONFIG) late_ibias --corner tt | tee runs/late_ibias.txt
+	signoff sim $(CONFIG) $* --corner $(CORNER) --samples $(SAMPLES)
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off
