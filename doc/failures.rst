@@ -59,3 +59,68 @@ the block, what was seen, its cause and the fix now in the design.
        count.
      - Runs use ngspice's reduced-memory PDK mode (ngbehavior=hsa, which
        signoff sets); the logic lost its 11 output registers.
+   * - padtrim_core
+     - Y shorted to the trim control lines.
+     - The trim capacitor nodes t0 to t3 had the names of the ports T0 to T3,
+       and SPICE ignores case.
+     - Nodes renamed tc0 to tc3.
+   * - core bench
+     - Lower-bit weights off by 0.5% to 25%.
+     - ngspice's default reltol of 1e-3 leaves Newton errors of the order
+       of a lower-bit step on the floating nodes.
+     - reltol = 1e-4 in every array bench; lower bits read at Y.
+   * - core bench
+     - Lower bits read 0.3% off 190 ns after an edge.
+     - X follows the VREFN pin, whose 50 Ohm and 1 nF settle in 50 ns
+       steps.
+     - Samples taken 490 ns after the edge.
+   * - padtrim_core
+     - At ss the trim capacitors lagged Y by hundreds of ns and bit 4 read
+       0.36% heavy.
+     - The standard trim transmission gate reached 400 kOhm with Y near
+       0.8 V.
+     - lvt PMOS on the high side of the trim switches.
+   * - core bench
+     - The whole tt droop came out as 1 pA per volt on each node.
+     - ngspice's default gmin of 1e-12 S on every junction.
+     - gmin = 1e-15 in every array bench.
+   * - padtrim_core
+     - Unit bits took 22 ns to settle at ss.
+     - 0.42 um of switch per unit.
+     - 0.84 um per unit, 7.4 ns at ss.
+   * - padtrim_comparator
+     - Offset above 2 mV.
+     - The input pair was off during hold and its channel charge, switched
+       on at the strobe, moved the held node.
+     - The first-stage tail also runs while TRACK is high.
+   * - padtrim_comparator
+     - The strobe kicked INP by 12 to 44 mV, which was integrated as
+       offset.
+     - The tail node sagged during hold.
+     - The end of the ramp clear is delayed by an RC of res_high_po and a
+       MIM; starved inverters first used for it made ss 91 ns.
+   * - padtrim_comparator
+     - About 0.5 mV of hysteresis.
+     - The second-stage feet kept the last decision's voltages, and the
+       latch outputs saw loads that followed the last decision.
+     - Feet reset to VDD, both latch outputs buffered by equal inverters.
+   * - padtrim_comparator
+     - +/-0.25 mV offset changing sign with corner; the +/-0.2 mV decisions
+       failed at ss and ff.
+     - Pair drain coupling charged the held node during integration.
+     - Cascodes on the pair, opened with the tail so the strobe kick falls
+       from 44 mV to about 6 mV.
+   * - noise bench
+     - .noise did not run, vectors were lost between plots, and a
+       comparison in a let was read as a redirect.
+     - A save list stops .noise; plots are replaced; > redirects.
+     - delete all after the transient, values kept in set variables, gt
+       for comparisons.
+   * - channel bench
+     - The channel run had not finished after 30 minutes of CPU with the
+       logic as 3,200 transistors.
+     - Every kit MOSFET is evaluated at every time point, and the logic
+       switches at every clock edge.
+     - The long benches run the same gate netlist in Icarus through
+       d_cosim with a kit buffer at transistor level on each port; the
+       power bench keeps the transistor view.
