@@ -5,7 +5,7 @@
 import sys
 
 from measure import dac
-from measure.runlog import MeasureError, need, run_values
+from measure.runlog import MeasureError, need, run_post, run_values
 
 PERIOD = 250e-9
 LOGIC_HIGH = 0.8
@@ -44,14 +44,7 @@ def figures(values):
 
 
 def main():
-    try:
-        lines = figures(run_values())
-    except MeasureError as error:
-        print(f"channel measurement failed: {error}", file=sys.stderr)
-        return 1
-    for name, value in lines:
-        print(f"{name} = {value:.6g}")
-    return 0
+    return run_post("channel", lambda: figures(run_values()))
 
 
 if __name__ == "__main__":

@@ -4,7 +4,7 @@
 
 import sys
 
-from measure.runlog import MeasureError, need, run_values
+from measure.runlog import MeasureError, need, run_post, run_values
 
 FULL_SCALE = 2047
 CODE_TOLERANCE = 8
@@ -29,14 +29,7 @@ def figures(values):
 
 
 def main():
-    try:
-        lines = figures(run_values())
-    except MeasureError as error:
-        print(f"droop measurement failed: {error}", file=sys.stderr)
-        return 1
-    for name, value in lines:
-        print(f"{name} = {value:.6g}")
-    return 0
+    return run_post("droop", lambda: figures(run_values()))
 
 
 if __name__ == "__main__":

@@ -4,7 +4,7 @@
 
 import sys
 
-from measure.runlog import MeasureError, need, run_values
+from measure.runlog import MeasureError, need, run_post, run_values
 
 
 def figures(values):
@@ -27,14 +27,7 @@ def figures(values):
 
 
 def main():
-    try:
-        lines = figures(run_values())
-    except MeasureError as error:
-        print(f"power measurement failed: {error}", file=sys.stderr)
-        return 1
-    for name, value in lines:
-        print(f"{name} = {value:.6g}")
-    return 0
+    return run_post("power", lambda: figures(run_values()))
 
 
 if __name__ == "__main__":

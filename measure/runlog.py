@@ -5,6 +5,7 @@
 import math
 import os
 import re
+import sys
 
 LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)(?:\s.*)?$")
 
@@ -49,3 +50,15 @@ def need(values, *names):
     if missing:
         raise MeasureError("not measured: " + ", ".join(missing))
     return [values[name] for name in names]
+
+
+def run_post(bench, compute):
+    """Print the figures that compute returns, or fail with the reason."""
+    try:
+        lines = compute()
+    except MeasureError as error:
+        print(f"{bench} measurement failed: {error}", file=sys.stderr)
+        return 1
+    for name, value in lines:
+        print(f"{name} = {value:.6g}")
+    return 0

@@ -5,7 +5,7 @@
 import os
 import sys
 
-from measure.runlog import MeasureError, need, run_values
+from measure.runlog import MeasureError, need, run_post, run_values
 
 FULL_SCALE = 2047
 FINAL_FROM = 1.60e-6
@@ -68,18 +68,15 @@ def figures(values, times, levels):
     ]
 
 
+def measured():
+    folder = os.environ.get("SIGNOFF_DIR", "")
+    values = run_values(folder)
+    times, levels = read_waveform(os.path.join(folder, "step_out.txt"))
+    return figures(values, times, levels)
+
+
 def main():
-    try:
-        folder = os.environ.get("SIGNOFF_DIR", "")
-        values = run_values(folder)
-        times, levels = read_waveform(os.path.join(folder, "step_out.txt"))
-        lines = figures(values, times, levels)
-    except MeasureError as error:
-        print(f"step measurement failed: {error}", file=sys.stderr)
-        return 1
-    for name, value in lines:
-        print(f"{name} = {value:.6g}")
-    return 0
+    return run_post("step", measured)
 
 
 if __name__ == "__main__":
