@@ -1,0 +1,1 @@
+"""Tester procedures for padtrim."""
