@@ -18,7 +18,7 @@ BENCHES    := channel step loop droop power noise core comparator
 
 export TMPDIR := /tmp
 
-.PHONY: all logic logic-bench test signoff $(addprefix sim-,$(BENCHES)) clean
+.PHONY: all logic logic-bench test signoff $(addprefix sim-,$(BENCHES)) late-ibias clean
 
 all: logic
 
@@ -86,6 +86,12 @@ logic-bench: logic
 
 $(addprefix sim-,$(BENCHES)): sim-%: logic
 	signoff sim $(CONFIG) $* --corner $(CORNER) --samples $(SAMPLES)
+
+# Recorded run: IBIAS 9 us after RST_N at tt, kept in runs/
+late-ibias: logic
+	@mkdir -p runs
+	signoff sim $(CONFIG) late_ibias --corner tt --samples 0 --out $(BUILD)/signoff/late_ibias \
+	    | tee runs/late_ibias_tt.txt
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

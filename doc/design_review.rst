@@ -71,7 +71,9 @@ that test or run is not built yet, the entry says so and the item stands in
      - Code 0 is a self-test where both polarities must vote, otherwise
        the search restarts, at most three times, then CAL_FAIL.
      - Logic bench cases with the comparator stuck low and stuck high;
-       the recorded late-IBIAS channel run is not built yet (pending).
+       the recorded channel run with IBIAS 9 us after RST_N
+       (``make late-ibias``, kept in ``runs/late_ibias_tt.txt``), where the
+       four starts fail and CAL_FAIL rises with trim code 0.
    * - R7
      - Releasing RST_N with TEST high ends the search at code 0 with DONE
        high and CAL_FAIL low; a 4-bit vote count wraps at 32.
