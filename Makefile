@@ -90,8 +90,9 @@ $(addprefix sim-,$(BENCHES)): sim-%: logic
 # Recorded run: IBIAS 9 us after RST_N at tt, kept in runs/
 late-ibias: logic
 	@mkdir -p runs
+	echo "# written by make late-ibias: schematic netlists, tt, no mismatch" > runs/late_ibias_tt.txt
 	signoff sim $(CONFIG) late_ibias --corner tt --samples 0 --out $(BUILD)/signoff/late_ibias \
-	    | tee runs/late_ibias_tt.txt
+	    | tee -a runs/late_ibias_tt.txt
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off
