@@ -18,7 +18,7 @@ BENCHES    := channel step loop droop power noise core comparator
 
 export TMPDIR := /tmp
 
-.PHONY: all logic logic-bench test signoff $(addprefix sim-,$(BENCHES)) late-ibias clean
+.PHONY: all logic logic-bench test signoff $(addprefix sim-,$(BENCHES)) late-ibias refresh-run clean
 
 all: logic
 
@@ -93,6 +93,13 @@ late-ibias: logic
 	echo "# written by make late-ibias: schematic netlists, tt, no mismatch" > runs/late_ibias_tt.txt
 	signoff sim $(CONFIG) late_ibias --corner tt --samples 0 --out $(BUILD)/signoff/late_ibias \
 	    | tee -a runs/late_ibias_tt.txt
+
+# Recorded run: a held code before and after a refresh at ff, kept in runs/
+refresh-run: logic
+	@mkdir -p runs
+	echo "# written by make refresh-run: schematic netlists, ff, no mismatch" > runs/refresh_ff.txt
+	signoff sim $(CONFIG) refresh --corner ff --samples 0 --out $(BUILD)/signoff/refresh \
+	    | tee -a runs/refresh_ff.txt
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

@@ -134,8 +134,9 @@ simulated, gave four more cases. Each is given with what was done.
      - A per-channel refresh (REFRESH with ADDR): every plate to VREFN,
        X and Y reset, stored code reloaded, no recalibration. The longest
        refresh interval is given in the datasheet.
-     - Logic bench refresh case. A transistor bench of a code before and
-       after a refresh is not built yet (pending).
+     - Logic bench refresh case; the refresh bench holds code 1500 at ff
+       and refreshes it (``make refresh-run``, kept in
+       ``runs/refresh_ff.txt``: a step of 0.006 LSB).
    * - S2
      - Leaving test mode restored the trim code but not the top-plate
        charge that the test comparisons had reset, an error of about

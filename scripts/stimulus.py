@@ -42,6 +42,13 @@ def write(time, code, address=0):
     return events
 
 
+def refresh(time, address=0):
+    """Events of one refresh command starting at the falling edge at or after time."""
+    start = falling_edge(time)
+    events = [(start, "ADDR0", address & 1), (start, "ADDR1", (address >> 1) & 1)]
+    return events + [(start, "REFRESH", 1), (start + PERIOD, "REFRESH", 0)]
+
+
 def force_trim(time, trim, address=0):
     start = falling_edge(time)
     events = [(start, f"TRIM_FORCE{bit}", (trim >> bit) & 1) for bit in range(4)]
@@ -105,11 +112,19 @@ def droop_schedule():
     return events, 112e-6
 
 
+def refresh_schedule():
+    """Forced trim from reset, endpoints, a code held, then a refresh of it."""
+    events = force_trim(0.0, 8)
+    events += write(6e-6, 0) + write(8e-6, 2047) + write(10e-6, 1500) + refresh(13e-6)
+    return events, 16e-6
+
+
 SCHEDULES = {
     "channel": channel_schedule,
     "step": step_schedule,
     "power": power_schedule,
     "droop": droop_schedule,
+    "refresh": refresh_schedule,
 }
 
 

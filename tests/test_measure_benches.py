@@ -6,7 +6,7 @@ import math
 
 import pytest
 
-from measure import droop, power, step
+from measure import droop, power, refresh, step
 from measure.runlog import MeasureError
 
 UP = 33.25e-6
@@ -124,3 +124,27 @@ def test_droop_missing_endpoint_fails():
     del values["level_2047"]
     with pytest.raises(MeasureError):
         droop.figures(values)
+
+
+def refresh_values(before_code=1500.0, after_code=1500.0):
+    return {"level_0": LOW, "level_2047": HIGH, "held_before": LOW + before_code * LSB,
+            "held_after": LOW + after_code * LSB, "held_code": 1500}
+
+
+def test_refresh_step_sign_and_size():
+    assert dict(refresh.figures(refresh_values(1500.0, 1500.4)))["refresh_step_lsb"] == pytest.approx(0.4)
+    assert dict(refresh.figures(refresh_values(1500.3, 1500.0)))["refresh_step_lsb"] == pytest.approx(-0.3)
+
+
+def test_refresh_rejects_output_off_its_code():
+    with pytest.raises(MeasureError):
+        refresh.figures(refresh_values(after_code=0.0))
+    with pytest.raises(MeasureError):
+        refresh.figures(refresh_values(before_code=200.0))
+
+
+def test_refresh_missing_level_fails():
+    values = refresh_values()
+    del values["held_after"]
+    with pytest.raises(MeasureError):
+        refresh.figures(values)

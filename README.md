@@ -123,7 +123,9 @@ Charge leaks from the floating top plates. A refresh (REFRESH high for one
 cycle with ADDR) repeats the final reset and reloads the stored code in four
 cycles, without recalibration. At the budgeted X leakage of 6.5 pA the output
 moves 0.5 LSB in 100 us, so a channel must be refreshed at least every 200 us
-at 85 C to stay within 1 LSB.
+at 85 C to stay within 1 LSB. On the schematic the droop bench measures
+0.056 LSB in 100 us at ff, and a refresh of code 1500 at ff moves the output by 0.006 LSB
+(`make refresh-run`, kept in `runs/refresh_ff.txt`).
 
 ### 4.4 Test mode
 
