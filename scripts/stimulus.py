@@ -58,13 +58,15 @@ def force_trim(time, trim, address=0):
 
 def pwl_lines(events, stop):
     levels = {name: [(0.0, 0)] for name in INPUTS}
+    last_time = {name: -1.0 for name in INPUTS}
     for time, name, level in sorted(events):
         if name not in levels:
             raise ValueError(f"unknown input {name}")
         if time >= stop:
             raise ValueError(f"event at {time} is after the end {stop}")
-        if time <= levels[name][-1][0]:
-            raise ValueError(f"events of {name} out of order at {time}")
+        if time <= last_time[name]:
+            raise ValueError(f"two events of {name} at {time}")
+        last_time[name] = time
         if level != levels[name][-1][1]:
             levels[name].append((time, level))
 
