@@ -32,37 +32,43 @@ one comparator, one sequencer and one bus.
 
 ## 2 Results
 
-Every figure below is from the schematic netlists (no block is drawn yet),
-from `signoff sim signoff/padtrim.toml BENCH --corner CORNER` runs of
-2026-12-21; the nominal runs have no mismatch and the seeded figures are
-signoff's five fixed mismatch samples at tt. The sign-off run in CI prints the
-same rows at every corner with their samples and leaves its table in
-`build/signoff/padtrim/spec/table.md`. Rows that are not met or not built are
+Every figure below is from the schematic netlists, since no block is drawn
+yet. They come from the whole sign-off run (`signoff run
+signoff/padtrim.toml`, as `.ci/run` calls it) on a clean clone on 2026-12-21;
+the nominal runs have no mismatch and the seeded ranges cover signoff's five
+fixed mismatch samples at each corner. Rows that are not met or not built are
 listed in `signoff/pending`.
 
 | Figure | tt | ss | ff | Limit | Bench |
 |---|---|---|---|---|---|
 | Carry DNL after trim, nominal, worst of six (LSB) | +0.26 | +0.16 | +0.39 | within +/-1 | channel |
-| Carry DNL after trim, five seeds (LSB) | +0.11 to +0.39 | | | within +/-1 | channel |
-| Endpoint INL at the measured codes (LSB) | -0.33 | -0.20 | -0.48 | within +/-2 | channel |
-| Calibration of channel 0 from RST_N (cycles) | 61.8 | 61.8 | 61.8 | at most 128 | channel |
-| Final trim code | 8 | 8 | 8 | 1 to 14 | channel |
-| Span at OUT (V) | 0.768 | 0.771 | 0.764 | | channel |
-| LSB at OUT (uV) | 375.2 | 376.8 | 373.3 | | channel |
-| Full-scale settling into 5 pF, up / down (ns) | 360 / 270 | | | at most 1000 | step |
+| Carry DNL after trim, five seeds (LSB) | +0.11 to +0.39 | +0.02 to +0.29 | -0.19 to +0.52 | within +/-1 | channel |
+| Endpoint INL at the measured codes, nominal (LSB) | -0.33 | -0.20 | -0.48 | within +/-2 | channel |
+| Calibration of channel 0 from RST_N, nominal (cycles) | 61.8 | 61.8 | 61.8 | at most 128 | channel |
+| Calibration, five seeds (cycles) | 61.8 | 61.8 to 67.8 | 61.8 | at most 128 | channel |
+| Final trim code, nominal and seeds | 8 | 8 | 7 or 8 | 1 to 14 | channel |
+| Span at OUT, nominal (V) | 0.768 | 0.771 | 0.764 | | channel |
+| LSB at OUT, nominal (uV) | 375.2 | 376.8 | 373.3 | | channel |
+| Full-scale settling into 5 pF, up / down (ns) | 360 / 270 | 370 / 330 | 320 / 220 | at most 1000 | step |
 | Buffer phase margin, 5 pF (deg) | 85.3 | 92.7 | 76.5 | at least 55 | loop |
 | Buffer input range for X (V) | 0.058 to 0.810 | 0.055 to 0.723 | 0.125 to 0.892 | 0.17 to 0.62 | loop |
 | Hold droop over 100 us (LSB) | | | 0.056 | below 1 | droop |
 | Power at 1 MS/s, logic as transistors (uW) | 106.7 | | | at most 400 | power |
 | Comparator noise at X, estimate from .noise (uV rms) | 32.2 | 26.0 | 43.1 | at most 48.8 | noise |
-| Output noise 10 Hz to 1 MHz, estimate from .noise (uV rms) | 140.8 | 137 | 149 | below 150 (stretch) | noise |
-| Balance trim code of the array | 7.50 | 7.69 | 7.23 | | core |
-| Trim step (LSB) | 0.478 | 0.484 | 0.470 | | core |
+| Output noise 10 Hz to 1 MHz, estimate from .noise (uV rms) | 140.8 | 136.8 | 149.4 | below 150 (stretch) | noise |
 
-The ss and ff phase-margin, input-range, comparator-noise and output-noise
-figures, and the core figures, are from the block designers' runs of the same
-benches. The model rows (INL over all codes, DNL at every code, agreement
-with the transistors) and the logic's flow rows are not built yet.
+The array's own figures come from its block bench (`core`), run at each
+corner while it was designed.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Balance trim code | 7.50 | 7.69 | 7.23 |
+| Trim step (LSB) | 0.478 | 0.484 | 0.470 |
+| Worst bit-weight error without mismatch | -0.09% | -0.02% | -0.14% |
+| Leakage of X / Y at the hold (pA) | about 0 / 0 | about 0 / 0 | -0.53 / -2.67 |
+
+The model rows (INL over all codes, DNL at every code, agreement with the
+transistors) and the logic's flow rows are not built yet.
 
 ## 3 Ports
 
@@ -157,6 +163,11 @@ last line reads `SIGNOFF PASS` is signed off.
 
 CI (`.ci/run`) installs what it needs, runs `make`, `make test`, prints
 `signoff/pending` and runs `signoff run` on every configuration in `signoff/`.
+On a clean clone with 8 cores it took 3954 s (66 minutes) on 2026-12-21,
+ending in SIGNOFF OPEN with every failing item on the pending list. That is
+over the 30-minute aim: the 18 channel runs (three corners, each nominal and
+five seeds) take about 20 minutes of CPU each, and the droop and power runs
+about 25. On a machine with two cores it would exceed CI's two hours.
 
 ## 7 Verification
 
