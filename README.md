@@ -173,7 +173,8 @@ about 25. On a machine with two cores it would exceed CI's two hours.
 
 The logic runs in two views. The logic bench and its reset test run the RTL
 and the gate netlist in Icarus. In ngspice the power bench runs the gate
-netlist as transistors, while the channel, step and droop benches run the same
+netlist as transistors, while the channel, step, droop, refresh and late_ibias
+benches run the same
 gate netlist event-driven in Icarus through d_cosim, with a kit buffer at
 transistor level on every port; the transistor view of the logic takes over
 30 minutes of CPU for the 45 us channel run. The analog blocks are transistors
@@ -188,4 +189,6 @@ and kit devices in every bench.
 | power | Full-scale writes at 1 MS/s with the logic as transistors |
 | noise | Comparator and buffer noise from .noise |
 | logic | Self-checking bench of four slices, and reset tests of RTL and gates |
+| refresh | Trim forced from reset, code 1500 held, then refreshed (`make refresh-run`, recorded in `runs/`) |
+| late_ibias | Start-up with IBIAS 9 us after RST_N (`make late-ibias`, recorded in `runs/`) |
 | core, comparator | Block benches used while designing, with no row of their own |
