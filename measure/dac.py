@@ -17,6 +17,20 @@ def span_and_lsb(levels):
     return span, span / FULL_SCALE
 
 
+def code_of(level, levels):
+    """The code that a level stands for, on the line through the endpoints."""
+    _, lsb = span_and_lsb(levels)
+    return (level - levels[0]) / lsb
+
+
+def check_at_code(level, levels, code, tolerance, what):
+    """The code of a level, which must lie within tolerance of the one written."""
+    reached = code_of(level, levels)
+    if abs(reached - code) > tolerance:
+        raise MeasureError(f"{what} is at code {reached:.1f}, not {code:.0f}")
+    return reached
+
+
 def carry_dnl(levels):
     """DNL in LSB at each upper-bit carry, from the codes on either side."""
     _, lsb = span_and_lsb(levels)

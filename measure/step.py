@@ -5,9 +5,9 @@
 import os
 import sys
 
+from measure import dac
 from measure.runlog import MeasureError, need, run_post, run_values
 
-FULL_SCALE = 2047
 FINAL_FROM = 1.60e-6
 FINAL_TO = 1.85e-6
 
@@ -57,10 +57,7 @@ def figures(values, times, levels):
     up, down = need(values, "t_step_up", "t_step_down")
     high = mean_between(times, levels, up + FINAL_FROM, up + FINAL_TO)
     low = mean_between(times, levels, down + FINAL_FROM, down + FINAL_TO)
-    span = high - low
-    if span <= 0:
-        raise MeasureError(f"span {span:.4g} V is not positive")
-    lsb = span / FULL_SCALE
+    _, lsb = dac.span_and_lsb({0: low, dac.FULL_SCALE: high})
     return [
         ("lsb_uv", lsb * 1e6),
         ("settle_ns", settle_time(times, levels, up, high, lsb) * 1e9),

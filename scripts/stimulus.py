@@ -15,7 +15,6 @@ import sys
 PERIOD = 250e-9
 EDGE = 1e-9
 CLOCK_START = 2e-6
-RESET_RELEASE = 4.0625e-6
 
 INPUTS = (
     [f"CODE{bit}" for bit in range(11)]
@@ -33,11 +32,15 @@ def falling_edge(time):
     return CLOCK_START + PERIOD / 2 + cycles * PERIOD
 
 
+def address_events(start, address):
+    return [(start, "ADDR0", address & 1), (start, "ADDR1", (address >> 1) & 1)]
+
+
 def write(time, code, address=0):
     """Events of one code write starting at the falling edge at or after time."""
     start = falling_edge(time)
     events = [(start, f"CODE{bit}", (code >> bit) & 1) for bit in range(11)]
-    events += [(start, "ADDR0", address & 1), (start, "ADDR1", (address >> 1) & 1)]
+    events += address_events(start, address)
     events += [(start, "WE", 1), (start + PERIOD, "WE", 0)]
     return events
 
@@ -45,15 +48,13 @@ def write(time, code, address=0):
 def refresh(time, address=0):
     """Events of one refresh command starting at the falling edge at or after time."""
     start = falling_edge(time)
-    events = [(start, "ADDR0", address & 1), (start, "ADDR1", (address >> 1) & 1)]
-    return events + [(start, "REFRESH", 1), (start + PERIOD, "REFRESH", 0)]
+    return address_events(start, address) + [(start, "REFRESH", 1), (start + PERIOD, "REFRESH", 0)]
 
 
 def force_trim(time, trim, address=0):
     start = falling_edge(time)
     events = [(start, f"TRIM_FORCE{bit}", (trim >> bit) & 1) for bit in range(4)]
-    events += [(start, "ADDR0", address & 1), (start, "ADDR1", (address >> 1) & 1)]
-    return events + [(start, "TEST", 1)]
+    return events + address_events(start, address) + [(start, "TEST", 1)]
 
 
 def pwl_lines(events, stop):
