@@ -18,9 +18,9 @@ BENCHES    := channel step loop droop power noise core comparator
 
 export TMPDIR := /tmp
 
-.PHONY: all logic logic-bench test signoff $(addprefix sim-,$(BENCHES)) late-ibias refresh-run clean
+.PHONY: all logic layout layout-png crossings logic-bench test signoff $(addprefix sim-,$(BENCHES)) late-ibias refresh-run clean
 
-all: logic
+all: logic layout
 
 # ----------------------------------------------------------------------------
 # Logic: one slice for the transistor benches, four for the group
@@ -49,6 +49,25 @@ $(LOGIC)/padtrim_logic_mixed.spice $(LOGIC)/padtrim_logic_cosim.v &: $(LOGIC)/pa
 $(LOGIC)/padtrim_logic_cosim.vvp: $(LOGIC)/padtrim_logic_cosim.v $(LOGIC)/padtrim_logic_mixed.spice
 	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -s padtrim_logic_cosim -o $@ \
 	    $(KIT_V) $(LOGIC)/padtrim_logic.v $<
+
+# ----------------------------------------------------------------------------
+# Drawn core: Magic batch run of the layout script, GDS in build/layout
+# ----------------------------------------------------------------------------
+
+MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT_DIR := $(BUILD)/layout
+
+layout: $(LAYOUT_DIR)/padtrim_core.gds
+
+$(LAYOUT_DIR)/padtrim_core.gds: $(wildcard layout/*.tcl)
+	@mkdir -p $(LAYOUT_DIR)
+	cd $(LAYOUT_DIR) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/padtrim_core.tcl \
+	    > magic.log 2>&1 || { tail -20 magic.log >&2; exit 1; }
+	@test -s $@ || { echo "the layout script wrote no $@" >&2; exit 1; }
+
+# Picture of the drawn core for the datasheet (generated, committed)
+layout-png: layout
+	$(PYTHON_EXE) scripts/layout_png.py $(LAYOUT_DIR)/padtrim_core.gds doc/padtrim_core_layout.png
 
 # ----------------------------------------------------------------------------
 # Logic bench: self-checking run of four slices, reset test of RTL and gates
