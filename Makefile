@@ -124,7 +124,9 @@ refresh-run: logic
 # Tests and sign-off
 # ----------------------------------------------------------------------------
 
+# The tests import pytest, which a fresh machine may lack
 test: logic
+	$(PYTHON) -m pytest --version > /dev/null 2>&1 || $(PYTHON) -m pip install --quiet pytest
 	$(PYTHON) -m pytest -q tests
 
 signoff: logic
