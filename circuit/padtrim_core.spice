@@ -10,6 +10,7 @@
 * high. Each enable waits for the other side's NMOS gate to fall, so the
 * two transmission gates never conduct together.
 .subckt padtrim_core_switch VDD VSS HI LO D OFF OUT wsw=0.42 wph=0.42 wdn=0.42 wdp=0.84
++ nsw=1 nph=1 ndr=1
 
 * data complement
 XMi1  db   D    VSS   VSS sky130_fd_pr__nfet_01v8 w=0.42   l=0.15 ad=0.1218     as=0.1218     pd=1.42       ps=1.42
@@ -23,11 +24,11 @@ XMh4  eh   db   VSS   VSS sky130_fd_pr__nfet_01v8 w=0.42   l=0.15 ad=0.1218     
 XMh5  eh   OFF  VSS   VSS sky130_fd_pr__nfet_01v8 w=0.42   l=0.15 ad=0.1218     as=0.1218     pd=1.42       ps=1.42
 XMh6  eh   lon  VSS   VSS sky130_fd_pr__nfet_01v8 w=0.42   l=0.15 ad=0.1218     as=0.1218     pd=1.42       ps=1.42
 
-* high gate drivers, scaled with the gate load
-XMh7  ehb  eh   VSS   VSS sky130_fd_pr__nfet_01v8 w={wdn}  l=0.15 ad={wdn*0.29} as={wdn*0.29} pd={2*wdn+0.58} ps={2*wdn+0.58}
-XMh8  ehb  eh   VDD   VDD sky130_fd_pr__pfet_01v8 w={wdp}  l=0.15 ad={wdp*0.29} as={wdp*0.29} pd={2*wdp+0.58} ps={2*wdp+0.58}
-XMh9  hon  ehb  VSS   VSS sky130_fd_pr__nfet_01v8 w={wdn}  l=0.15 ad={wdn*0.29} as={wdn*0.29} pd={2*wdn+0.58} ps={2*wdn+0.58}
-XMh10 hon  ehb  VDD   VDD sky130_fd_pr__pfet_01v8 w={wdp}  l=0.15 ad={wdp*0.29} as={wdp*0.29} pd={2*wdp+0.58} ps={2*wdp+0.58}
+* high gate drivers, scaled with the gate load, drawn in ndr columns
+XMh7  ehb  eh   VSS   VSS sky130_fd_pr__nfet_01v8 w={wdn}  l=0.15 ad={wdn*0.29} as={wdn*0.29} pd={2*wdn+0.58*ndr} ps={2*wdn+0.58*ndr}
+XMh8  ehb  eh   VDD   VDD sky130_fd_pr__pfet_01v8 w={wdp}  l=0.15 ad={wdp*0.29} as={wdp*0.29} pd={2*wdp+0.58*ndr} ps={2*wdp+0.58*ndr}
+XMh9  hon  ehb  VSS   VSS sky130_fd_pr__nfet_01v8 w={wdn}  l=0.15 ad={wdn*0.29} as={wdn*0.29} pd={2*wdn+0.58*ndr} ps={2*wdn+0.58*ndr}
+XMh10 hon  ehb  VDD   VDD sky130_fd_pr__pfet_01v8 w={wdp}  l=0.15 ad={wdp*0.29} as={wdp*0.29} pd={2*wdp+0.58*ndr} ps={2*wdp+0.58*ndr}
 
 * low enable, NOR3
 XMl1  l1   D    VDD   VDD sky130_fd_pr__pfet_01v8 w=1.26   l=0.15 ad=0.3654     as=0.3654     pd=3.1        ps=3.1
@@ -38,18 +39,29 @@ XMl5  el   OFF  VSS   VSS sky130_fd_pr__nfet_01v8 w=0.42   l=0.15 ad=0.1218     
 XMl6  el   hon  VSS   VSS sky130_fd_pr__nfet_01v8 w=0.42   l=0.15 ad=0.1218     as=0.1218     pd=1.42       ps=1.42
 
 * low gate drivers
-XMl7  elb  el   VSS   VSS sky130_fd_pr__nfet_01v8 w={wdn}  l=0.15 ad={wdn*0.29} as={wdn*0.29} pd={2*wdn+0.58} ps={2*wdn+0.58}
-XMl8  elb  el   VDD   VDD sky130_fd_pr__pfet_01v8 w={wdp}  l=0.15 ad={wdp*0.29} as={wdp*0.29} pd={2*wdp+0.58} ps={2*wdp+0.58}
-XMl9  lon  elb  VSS   VSS sky130_fd_pr__nfet_01v8 w={wdn}  l=0.15 ad={wdn*0.29} as={wdn*0.29} pd={2*wdn+0.58} ps={2*wdn+0.58}
-XMl10 lon  elb  VDD   VDD sky130_fd_pr__pfet_01v8 w={wdp}  l=0.15 ad={wdp*0.29} as={wdp*0.29} pd={2*wdp+0.58} ps={2*wdp+0.58}
+XMl7  elb  el   VSS   VSS sky130_fd_pr__nfet_01v8 w={wdn}  l=0.15 ad={wdn*0.29} as={wdn*0.29} pd={2*wdn+0.58*ndr} ps={2*wdn+0.58*ndr}
+XMl8  elb  el   VDD   VDD sky130_fd_pr__pfet_01v8 w={wdp}  l=0.15 ad={wdp*0.29} as={wdp*0.29} pd={2*wdp+0.58*ndr} ps={2*wdp+0.58*ndr}
+XMl9  lon  elb  VSS   VSS sky130_fd_pr__nfet_01v8 w={wdn}  l=0.15 ad={wdn*0.29} as={wdn*0.29} pd={2*wdn+0.58*ndr} ps={2*wdn+0.58*ndr}
+XMl10 lon  elb  VDD   VDD sky130_fd_pr__pfet_01v8 w={wdp}  l=0.15 ad={wdp*0.29} as={wdp*0.29} pd={2*wdp+0.58*ndr} ps={2*wdp+0.58*ndr}
 
 * Transmission gates. The high PMOS is low-Vt because at ss neither
 * standard device conducts between about 0.7 V and 0.9 V, which is where
-* Y sits while a trim capacitor follows it.
-XMs1  OUT  hon  HI    VSS sky130_fd_pr__nfet_01v8 w={wsw}  l=0.15 ad={wsw*0.29} as={wsw*0.29} pd={2*wsw+0.58} ps={2*wsw+0.58}
-XMs2  OUT  ehb  HI    VDD sky130_fd_pr__pfet_01v8_lvt w={wph} l=0.35 ad={wph*0.29} as={wph*0.29} pd={2*wph+0.58} ps={2*wph+0.58}
-XMs3  OUT  lon  LO    VSS sky130_fd_pr__nfet_01v8 w={wsw}  l=0.15 ad={wsw*0.29} as={wsw*0.29} pd={2*wsw+0.58} ps={2*wsw+0.58}
-XMs4  OUT  elb  LO    VDD sky130_fd_pr__pfet_01v8 w={wsw}  l=0.15 ad={wsw*0.29} as={wsw*0.29} pd={2*wsw+0.58} ps={2*wsw+0.58}
+* Y sits while a trim capacitor follows it. They are drawn in nsw and nph
+* fingers with OUT on the even strips; past one finger at l = 0.15 the
+* generator stretches the pitch, so end strips are 0.31 um and inner ones
+* 0.33 um, while at l = 0.35 every strip is 0.29 um.
+XMs1  OUT  hon  HI    VSS sky130_fd_pr__nfet_01v8 w={wsw}  l=0.15
++ ad={nsw == 1 ? 0.29*wsw : 0.29*wsw/nsw + 0.165*wsw} as={nsw == 1 ? 0.29*wsw : 0.165*wsw}
++ pd={nsw == 1 ? 2*wsw + 0.58 : wsw*(nsw + 2)/nsw + 0.58 + 0.33*nsw} ps={nsw == 1 ? 2*wsw + 0.58 : wsw + 0.33*nsw}
+XMs2  OUT  ehb  HI    VDD sky130_fd_pr__pfet_01v8_lvt w={wph} l=0.35
++ ad={0.29*wph*(floor(nph/2) + 1)/nph} as={0.29*wph*ceil(nph/2)/nph}
++ pd={(floor(nph/2) + 1)*(2*wph/nph + 0.58)} ps={ceil(nph/2)*(2*wph/nph + 0.58)}
+XMs3  OUT  lon  LO    VSS sky130_fd_pr__nfet_01v8 w={wsw}  l=0.15
++ ad={nsw == 1 ? 0.29*wsw : 0.29*wsw/nsw + 0.165*wsw} as={nsw == 1 ? 0.29*wsw : 0.165*wsw}
++ pd={nsw == 1 ? 2*wsw + 0.58 : wsw*(nsw + 2)/nsw + 0.58 + 0.33*nsw} ps={nsw == 1 ? 2*wsw + 0.58 : wsw + 0.33*nsw}
+XMs4  OUT  elb  LO    VDD sky130_fd_pr__pfet_01v8 w={wsw}  l=0.15
++ ad={nsw == 1 ? 0.29*wsw : 0.29*wsw/nsw + 0.165*wsw} as={nsw == 1 ? 0.29*wsw : 0.165*wsw}
++ pd={nsw == 1 ? 2*wsw + 0.58 : wsw*(nsw + 2)/nsw + 0.58 + 0.33*nsw} ps={nsw == 1 ? 2*wsw + 0.58 : wsw + 0.33*nsw}
 
 .ends padtrim_core_switch
 
@@ -243,18 +255,20 @@ Xct3_1 tc3 VSS sky130_fd_pr__cap_mim_m3_1 w=7.79 l=7.79
 Xct3_2 tc3 VSS sky130_fd_pr__cap_mim_m3_1 w=7.79 l=7.79
 Xct3_3 tc3 VSS sky130_fd_pr__cap_mim_m3_1 w=7.79 l=7.79
 
-* bottom-plate switches, 0.84 um a unit, each bit within 40 uV in 8 ns at ss
+* Bottom-plate switches, 0.84 um a unit, each bit within 40 uV in 8 ns at
+* ss. Gates wider than 6.72 um are drawn in 6.72 um fingers, and the bit-10
+* drivers in two columns.
 Xs0    VDD VSS VREFP VREFN D0   VSS b0   padtrim_core_switch wsw=0.84   wph=0.42   wdn=0.42  wdp=0.84
 Xs1    VDD VSS VREFP VREFN D1   VSS b1   padtrim_core_switch wsw=1.68   wph=0.84   wdn=0.42  wdp=0.84
 Xs2    VDD VSS VREFP VREFN D2   VSS b2   padtrim_core_switch wsw=3.36   wph=1.68   wdn=0.84  wdp=1.68
 Xs3    VDD VSS VREFP VREFN D3   VSS b3   padtrim_core_switch wsw=6.72   wph=3.36   wdn=0.84  wdp=1.68
-Xs4    VDD VSS VREFP VREFN D4   VSS b4   padtrim_core_switch wsw=13.44  wph=6.72   wdn=1.68  wdp=3.36
+Xs4    VDD VSS VREFP VREFN D4   VSS b4   padtrim_core_switch wsw=13.44  wph=6.72   wdn=1.68  wdp=3.36  nsw=2
 Xs5    VDD VSS VREFP VREFN D5   VSS b5   padtrim_core_switch wsw=0.84   wph=0.42   wdn=0.42  wdp=0.84
 Xs6    VDD VSS VREFP VREFN D6   FLT b6   padtrim_core_switch wsw=1.68   wph=0.84   wdn=0.42  wdp=0.84
 Xs7    VDD VSS VREFP VREFN D7   FLT b7   padtrim_core_switch wsw=3.36   wph=1.68   wdn=0.84  wdp=1.68
 Xs8    VDD VSS VREFP VREFN D8   FLT b8   padtrim_core_switch wsw=6.72   wph=3.36   wdn=0.84  wdp=1.68
-Xs9    VDD VSS VREFP VREFN D9   FLT b9   padtrim_core_switch wsw=13.44  wph=6.72   wdn=1.68  wdp=3.36
-Xs10   VDD VSS VREFP VREFN D10  FLT b10  padtrim_core_switch wsw=26.88  wph=13.44  wdn=3.36  wdp=6.72
+Xs9    VDD VSS VREFP VREFN D9   FLT b9   padtrim_core_switch wsw=13.44  wph=6.72   wdn=1.68  wdp=3.36  nsw=2
+Xs10   VDD VSS VREFP VREFN D10  FLT b10  padtrim_core_switch wsw=26.88  wph=13.44  wdn=3.36  wdp=6.72  nsw=4 nph=2 ndr=2
 Xst    VDD VSS VREFP VREFN TERM VSS bt   padtrim_core_switch wsw=0.84   wph=0.42   wdn=0.42  wdp=0.84
 
 * trim switches, Y for Tk = 1, VREFP for Tk = 0, at most 10 ns at ss
