@@ -7,7 +7,11 @@
 # ----------------------------------------------------------------------------
 
 proc switch_um {value} {
-    return [format %.3f [expr {round($value * 200.0) / 200.0}]]um
+    return [format %.3f [switch_grid $value]]um
+}
+
+proc switch_grid {value} {
+    return [expr {round($value * 200.0) / 200.0}]
 }
 
 proc switch_rect {layer x1 y1 x2 y2} {
@@ -68,8 +72,10 @@ proc switch_label {name layer x y} {
 # ----------------------------------------------------------------------------
 
 # Places a MOSFET with the lower left of its diffusion at (x, y) and returns
-# its geometry. gates is top or bottom. At l = 0.15 with more than one finger
-# the generator alternates the gate contacts, bottom on even fingers.
+# its strips, gate pads and right edge. gates is top or bottom. The offsets
+# are the generator's: gate contacts 0.275 um (NMOS) or 0.32 um (PMOS) off
+# the diffusion, n-well 0.18 um around it, and past one finger at l = 0.15
+# a 0.48 um pitch with the gate contacts alternating, bottom on even fingers.
 proc switch_device {name type w l nf x y gates} {
     set alternate [expr {$nf > 1 && $l < 0.26}]
     set topc [expr {$alternate || $gates eq "top"}]
@@ -100,10 +106,8 @@ proc switch_device {name type w l nf x y gates} {
         lappend strips [expr {$x + 0.145 + $k * $pitch}]
     }
     set pads {}
-    set gatex {}
     for {set k 0} {$k < $nf} {incr k} {
         set gx [expr {$x + 0.145 + ($k + 0.5) * $pitch}]
-        lappend gatex $gx
         if {$alternate} {
             set side [expr {$k % 2 ? "top" : "bottom"}]
         } else {
@@ -117,9 +121,8 @@ proc switch_device {name type w l nf x y gates} {
     }
     set padhalf [expr {max(0.085, ($l - 0.16) / 2.0) + 0.08}]
 
-    return [dict create strips $strips gatex $gatex pads $pads padhalf $padhalf \
-        left $x right [expr {$x + 0.29 + $nf * $pitch}] \
-        bottom $y top [expr {$y + $w}] alternate $alternate]
+    return [dict create strips $strips pads $pads padhalf $padhalf \
+        right [expr {$x + 0.29 + $nf * $pitch}]]
 }
 
 # ----------------------------------------------------------------------------
@@ -344,63 +347,57 @@ proc switch_side_exit {x target} {
 }
 
 # The band of one cell. Each device is a dict with name, type, w, l, nf,
-# side (hi or lo), line, track and drop (the least x of its li drop). PMOS
-# come first and share an n-well island whose tap sits under vdd_d. OUT is
-# joined by a met2 bar and leaves as a stub between the island and the
-# NMOS. Returns the x of the OUT stub and of the hi exit and the band's
-# right edge.
+# side (hi or lo), line, track and optionally drop, the least x of its li
+# drop. The PMOS come first and share an n-well island whose tap sits under
+# vdd_d. OUT is joined by a met2 bar and leaves as a stub between the island
+# and the NMOS. Returns the x of the OUT stub and of the hi exit, and the
+# band's right edge.
 proc switch_band {x0 devices hi lo} {
     set x [expr {$x0 + 0.5}]
     set island_left [expr {$x - 0.2}]
     set island_right ""
     set out_strips {}
     set hi_strips {}
-    set previous ""
-    set placed {}
     foreach device $devices {
         set type [dict get $device type]
-        if {$type ne "nfet_01v8" && $island_right eq ""} {
-            set island_right pending
-        }
-        if {$type eq "nfet_01v8" && $island_right eq "pending"} {
+        if {$type eq "nfet_01v8" && $island_right eq ""} {
             set island_right [expr {$previous + 0.2}]
-            set out_x [expr {$island_right + 0.4}]
-            set x [expr {$island_right + 0.5}]
-        } elseif {$type eq "nfet_01v8" && $island_right eq ""} {
-            set island_right none
+            set out_x [expr {$island_right + 0.6}]
+            set x [expr {$island_right + 0.7}]
         }
         set geometry [switch_gate_device [dict get $device name] $type [dict get $device w] \
             [dict get $device l] [dict get $device nf] $x]
         set drop [lindex [dict get $geometry bottom_pads] end]
-        if {[dict exists $device drop] && [dict get $device drop] > $drop} {
-            set drop [dict get $device drop]
+        if {[dict exists $device drop]} {
+            set drop [expr {max($drop, [dict get $device drop])}]
         }
         switch_gate_jog $geometry [dict get $device line] [dict get $device track] $drop
 
         set strips [dict get $geometry strips]
         set odd {}
-        for {set k 1} {$k < [llength $strips]} {incr k 2} {lappend odd [lindex $strips $k]}
-        for {set k 0} {$k < [llength $strips]} {incr k 2} {lappend out_strips [lindex $strips $k]}
+        for {set k 0} {$k < [llength $strips]} {incr k} {
+            if {$k % 2} {
+                lappend odd [lindex $strips $k]
+            } else {
+                lappend out_strips [lindex $strips $k]
+            }
+        }
         if {[dict get $device side] eq "hi"} {
             lappend hi_strips {*}$odd
         } else {
-            switch_hline metal1 [switch_level side_bar] [expr {[lindex $odd 0] - 0.13}] [expr {[lindex $odd end] + 0.13}]
+            switch_hline metal1 [switch_level side_bar] [expr {[lindex $odd 0] - 0.13}] \
+                [expr {[lindex $odd end] + 0.13}]
             switch_side_exit [lindex $odd end] $lo
         }
         set previous [dict get $geometry right]
-        set x [expr {[dict get $geometry outer] + 0.3}]
-        if {[dict get $geometry outer] > [dict get $geometry right]} {
-            set x [expr {$x + 0.15}]
-        }
+        set outer [dict get $geometry outer]
+        set x [expr {$outer + ($outer > $previous ? 0.45 : 0.3)}]
     }
-    set right [expr {$x - 0.3}]
 
     # n-well island and its tap
-    if {$island_right ne "none"} {
-        switch_rect nwell $island_left [expr {[switch_level band] - 0.55}] $island_right \
-            [expr {[switch_level vdd_d] + 0.45}]
-        switch_tap n [expr {$island_left + 0.25}] [expr {$island_right - 0.25}] [switch_level vdd_d]
-    }
+    switch_rect nwell $island_left [expr {[switch_level band] - 0.55}] $island_right \
+        [expr {[switch_level vdd_d] + 0.45}]
+    switch_tap n [expr {$island_left + 0.25}] [expr {$island_right - 0.25}] [switch_level vdd_d]
 
     # OUT bar and stub
     set y [switch_level out_bar]
@@ -412,10 +409,9 @@ proc switch_band {x0 devices hi lo} {
     set hi_strips [lsort -real $hi_strips]
     switch_hline metal1 [switch_level side_bar] [expr {[lindex $hi_strips 0] - 0.13}] \
         [expr {[lindex $hi_strips end] + 0.13}]
-    set hi_x [lindex $hi_strips 0]
-    switch_side_exit $hi_x $hi
+    switch_side_exit [lindex $hi_strips 0] $hi
 
-    return [dict create out $out_x hi $hi_x right $right]
+    return [dict create out $out_x hi [lindex $hi_strips 0] right $outer]
 }
 
 # ----------------------------------------------------------------------------
@@ -423,10 +419,12 @@ proc switch_band {x0 devices hi lo} {
 # ----------------------------------------------------------------------------
 
 # One padtrim_core_switch at x0. Tier a holds the data inverter, the low
-# NOR3 and its two drivers, tier b the high NOR3 and its drivers; drivers
-# wider than one row are split into k columns. off is VSS or FLT, and the
-# line of a cell whose off is FLT starts on the FLT bus at flt (or at the
-# row edge when pin is set). Returns the cell's width and pin positions.
+# NOR3 (inputs D, OFF, hon) and the el and elb drivers, tier b the high NOR3
+# (db, OFF, lon) and the eh and ehb drivers. Drivers wider than one row are
+# split into k columns. Met2 lines between the tiers: OFF at column 2 l, db
+# at 0 g, hon at 3 g, elb at 4 g and lon at the last lon driver's r. off is
+# VSS or FLT, and with pin set the OFF line is also the FLT pin. Returns the
+# cell's width and the x of its OUT stub and hi exit.
 proc switch_cell {name x0 wsw wph wdn wdp data off hi lo {pin 0}} {
     set k [expr {$wdn > 1.68 ? 2 : 1}]
     set wn [expr {$wdn / $k}]
@@ -468,29 +466,31 @@ proc switch_cell {name x0 wsw wph wdn wdp data off hi lo {pin 0}} {
         switch_line [switch_x $x0 $j r] [switch_drain $x0 $j na] [switch_drain $x0 $j pa]
     }
 
-    # tier a channel
+    # tier a channel: D, OFF, hon and elb on the first track
     set a1 [switch_level track_a1]
     set a2 [switch_level track_a2]
-    set gates {}
-    foreach j $low_outputs {lappend gates [switch_x $x0 $j c]}
-    set vias {}
-    foreach j $low_drivers {lappend vias [switch_x $x0 $j r]}
     switch_track $a1 [list [switch_x $x0 0 l]] [list [switch_x $x0 0 c] [switch_x $x0 1 c]]
     switch_track $a1 [list [switch_x $x0 2 l]] [list [switch_x $x0 2 c]]
     switch_track $a1 [list [switch_x $x0 3 g]] [list [switch_x $x0 3 c]]
-    switch_track $a1 [concat $vias [switch_x $x0 4 g]] $gates
-    switch_hline metal2 $a1 [switch_x $x0 4 r] [switch_x $x0 4 g]
+    set vias [list [switch_x $x0 4 g]]
+    foreach j $low_drivers {lappend vias [switch_x $x0 $j r]}
     set gates {}
-    foreach j $low_drivers {lappend gates [switch_x $x0 $j c]}
+    foreach j $low_outputs {lappend gates [switch_x $x0 $j c]}
+    switch_track $a1 $vias $gates
+    switch_hline metal2 $a1 [switch_x $x0 4 r] [switch_x $x0 4 g]
+
+    # db, el and lon on the second
     switch_track $a2 [list [switch_x $x0 0 r] [switch_x $x0 0 g]] {}
     switch_hline metal2 $a2 [switch_x $x0 0 r] [switch_x $x0 0 g]
+    set gates {}
+    foreach j $low_drivers {lappend gates [switch_x $x0 $j c]}
     switch_track $a2 [list [switch_x $x0 1 r] [switch_x $x0 3 r]] $gates
+    switch_line [switch_x $x0 1 r] [switch_row_y na pad] $a2
     if {$k > 1} {
         set vias {}
         foreach j $low_outputs {lappend vias [switch_x $x0 $j r]}
         switch_track $a2 $vias {}
     }
-    switch_line [switch_x $x0 1 r] [switch_row_y na pad] $a2
 
     # tier b: high NOR3 and high drivers
     switch_column ${name}_hd $x0 0 b 0.42 1.26
@@ -515,7 +515,7 @@ proc switch_cell {name x0 wsw wph wdn wdp data off hi lo {pin 0}} {
         switch_line [switch_x $x0 $j r] [switch_drain $x0 $j pb] [switch_drain $x0 $j nb]
     }
 
-    # tier b channel
+    # tier b channel: db, OFF and ehb, then eh, lon and hon
     set b1 [switch_level track_b1]
     set b2 [switch_level track_b2]
     set b3 [switch_level track_b3]
@@ -530,13 +530,13 @@ proc switch_cell {name x0 wsw wph wdn wdp data off hi lo {pin 0}} {
     set gates {}
     foreach j $high_drivers {lappend gates [switch_x $x0 $j c]}
     switch_track $b2 [list [switch_x $x0 0 r] [switch_x $x0 2 r]] $gates
+    switch_line [switch_x $x0 0 r] [switch_row_y nb pad] $b2
     switch_track $b3 [list [switch_x $x0 $lon_column r]] [list [switch_x $x0 2 c]]
     set vias [list [switch_x $x0 3 g]]
     foreach j $high_outputs {lappend vias [switch_x $x0 $j r]}
     switch_track $b4 $vias {}
-    switch_line [switch_x $x0 0 r] [switch_row_y nb pad] $b2
 
-    # lines between the tiers and up to the band
+    # pins and lines between the tiers and up to the band
     switch_line [switch_x $x0 0 l] 0.16 $a1
     switch_label $data metal2 [switch_x $x0 0 l] 0.15
     if {$off eq "VSS"} {
@@ -558,7 +558,8 @@ proc switch_cell {name x0 wsw wph wdn wdp data off hi lo {pin 0}} {
     switch_line [switch_x $x0 3 r] [switch_row_y nb pad] [switch_level jog_1]
     switch_line [switch_x $x0 $hon_column r] [switch_row_y nb pad] [switch_level jog_3]
 
-    # transmission gates
+    # Transmission gates in fingers of at most 6.72 um. The lon jog shares
+    # the first jog track with ehb, so its drop stays clear of the ehb line.
     set devices {}
     foreach {part type w l line track drop side} [list \
         ms4 pfet_01v8 $wsw 0.15 [switch_x $x0 4 g] jog_2 0 lo \
@@ -702,19 +703,25 @@ proc switch_resety {name x0} {
 # Ties between rails
 # ----------------------------------------------------------------------------
 
-# VSS from vss_a through vss_c to a stub at the row top, VDD from vdd_b to
-# vdd_d
-proc switch_ties {x_vss x_vdd} {
+# VSS from vss_a through vss_c to a stub at the row top
+proc switch_vss_tie {x {width 0.5}} {
     foreach rail {vss_a vss_c} {
-        switch_via1 $x_vss [expr {[switch_level $rail] - 0.2}] h
-        switch_via1 $x_vss [expr {[switch_level $rail] + 0.2}] h
+        foreach dy {-0.2 0.2} {
+            switch_via1 $x [expr {[switch_level $rail] + $dy}] h
+        }
     }
-    switch_vline metal2 $x_vss [expr {[switch_level vss_a] - 0.4}] [switch_level top] 0.5
+    switch_vline metal2 $x [expr {[switch_level vss_a] - 0.45}] [switch_level vrefp] $width
+    switch_vline metal2 $x [switch_level vrefp] [switch_level top] 0.5
+}
+
+# VDD from vdd_b to vdd_d
+proc switch_vdd_tie {x} {
     foreach rail {vdd_b vdd_d} {
-        switch_via1 $x_vdd [expr {[switch_level $rail] - 0.2}] h
-        switch_via1 $x_vdd [expr {[switch_level $rail] + 0.2}] h
+        foreach dy {-0.2 0.2} {
+            switch_via1 $x [expr {[switch_level $rail] + $dy}] h
+        }
     }
-    switch_vline metal2 $x_vdd [expr {[switch_level vdd_b] - 0.4}] [expr {[switch_level vdd_d] + 0.4}] 0.5
+    switch_vline metal2 $x [expr {[switch_level vdd_b] - 0.45}] [expr {[switch_level vdd_d] + 0.45}] 0.5
 }
 
 # ----------------------------------------------------------------------------
@@ -734,8 +741,6 @@ proc switch_row {} {
     # upper group
     set upper_span 105.0
     set x 2.0
-    set pins {}
-    set widths {}
     set cells {
         s10 26.88 13.44 3.36 6.72 D10 b10
         s9  13.44 6.72  1.68 3.36 D9  b9
@@ -750,34 +755,25 @@ proc switch_row {} {
     set gap [expr {floor(($upper_span - $x - $used) / 6.0 * 100.0) / 100.0}]
 
     set resetx [switch_resetx rx $x]
-    set row_pin(x_reset) [list [dict get $resetx x] $top]
-    set x [expr {$x + 5.28 + $gap}]
+    set row_pin(x_reset) [list [switch_grid [dict get $resetx x]] $top]
+    set x [expr {$x + [dict get $resetx width] + $gap}]
     set first 1
     foreach {name wsw wph wdn wdp data out} $cells {
         set cell [switch_cell $name $x $wsw $wph $wdn $wdp $data FLT VREFP VREFN $first]
         if {$first} {set flt_left [switch_x $x 2 l]}
         set flt_right [switch_x $x 2 l]
-        set row_pin($out) [list [dict get $cell out] $top]
+        set row_pin($out) [list [switch_grid [dict get $cell out]] $top]
         set x [expr {$x + [dict get $cell width] + $gap}]
         set first 0
     }
     switch_hline metal1 [switch_level flt] [expr {$flt_left - 0.16}] [expr {$flt_right + 0.16}]
 
     # shield between the groups
-    set x [expr {max($x - $gap + 0.6, $upper_span - 0.5)}]
-    set shield [expr {$x + 1.0}]
-    foreach rail {vss_a vss_c} {
-        foreach dx {-0.2 0.2} {
-            foreach dy {-0.2 0.2} {
-                switch_via1 [expr {$shield + $dx}] [expr {[switch_level $rail] + $dy}] h
-            }
-        }
-    }
-    switch_vline metal2 $shield [expr {[switch_level vss_a] - 0.45}] [expr {[switch_level vrefp] + 0.6}] 1.0
-    switch_vline metal2 $shield [switch_level vrefp] $top 0.5
-    set row_pin(rail_VSS) [list $shield $top]
-    switch_ties [expr {$shield + 1.0}] [expr {$shield + 1.8}]
-    set x [expr {$shield + 2.5}]
+    set shield [expr {max($x - $gap + 1.6, $upper_span + 0.5)}]
+    switch_vss_tie $shield 1.0
+    set row_pin(rail_VSS) [list [switch_grid $shield] $top]
+    switch_vdd_tie [expr {$shield + 1.0}]
+    set x [expr {$shield + 1.5}]
 
     # calibration group and trim bank
     foreach {name wsw wph wdn wdp data hi lo out} {
@@ -794,22 +790,24 @@ proc switch_row {} {
         sc3 1.68  2    0.42 0.84 T3   Y     VREFP tc3
     } {
         set cell [switch_cell $name $x $wsw $wph $wdn $wdp $data VSS $hi $lo]
-        set row_pin($out) [list [dict get $cell out] $top]
+        set row_pin($out) [list [switch_grid [dict get $cell out]] $top]
         if {$hi eq "Y"} {
-            set row_pin(y_trim[string index $name 2]) [list [dict get $cell hi] $top]
+            set row_pin(y_trim[string index $name 2]) [list [switch_grid [dict get $cell hi]] $top]
         }
         set x [expr {$x + [dict get $cell width]}]
     }
     set resety [switch_resety ry $x]
-    set row_pin(y_reset) [list [dict get $resety out] $top]
-    set x [expr {$x + 3.96}]
+    set row_pin(y_reset) [list [switch_grid [dict get $resety out]] $top]
+    set x [expr {$x + [dict get $resety width]}]
 
     # row ends
-    switch_ties 0.6 1.4
+    switch_vss_tie 0.6
+    switch_vdd_tie 1.4
     set row_pin(rail_VSS_left) [list 0.6 $top]
-    switch_ties [expr {$x + 0.6}] [expr {$x + 1.4}]
-    set row_pin(rail_VSS_right) [list [expr {$x + 0.6}] $top]
-    set row_width [expr {$x + 2.0}]
+    switch_vss_tie [expr {$x + 0.6}]
+    switch_vdd_tie [expr {$x + 1.4}]
+    set row_pin(rail_VSS_right) [list [switch_grid [expr {$x + 0.6}]] $top]
+    set row_width [switch_grid [expr {$x + 2.0}]]
     set row_top $top
     switch_rails 0 $row_width
 
