@@ -53,10 +53,11 @@ proc put_label {name layer x y} {
 # Floorplan
 # ----------------------------------------------------------------------------
 
-# Site pitch. capm.11 keeps unrelated met3 1.34 um from a capm edge, and the
-# generator's plate reaches 1.66 um past the capm on one side, so 10.5 um
-# leaves 1.84 um between a plate and the next capm.
-set pitch 10.5
+# Site pitch. Columns are mirrored in pairs, so that each unit's via3 strip
+# (its bottom plate on met4) faces the strip of its partner and never a top
+# plate, and the two facing plates need 0.48 um of met3 spacing. capm.11
+# keeps unrelated met3 1.34 um from a capm edge.
+set pitch 10.8
 
 # Upper group, columns left to right, rows bottom to top (D is a dummy)
 set upper_columns {
@@ -82,7 +83,13 @@ set cal_columns {
 
 # Trim plates, bottom to top, in the column right of the calibration ring
 set trim_column {tc3 tc3 tc3 tc3 tc2 tc2 tc1 tc0}
+
+# Bridge and trim MIM sizes (um), as in the schematic; units are 7 x 7
+set bridge_size 7.79
 set trim_size   {tc0 5.46 tc1 7.79 tc2 7.79 tc3 7.79}
+
+# Columns drawn mirrored, with the via3 strip on the left
+set mirrored_columns {2 4 6 8 11 13 15}
 
 # Each group must be its own half turn, bit by bit
 proc check_centroid {columns singles} {
@@ -101,6 +108,8 @@ proc check_centroid {columns singles} {
 }
 check_centroid $upper_columns {}
 check_centroid $cal_columns {0 5 t B}
+
+set origin_x 0.0
 
 # Site map: site(i,j) = {kind top bottom}
 #   upper group with its ring   i 0..9,   j 0..9
@@ -135,35 +144,51 @@ for {set j 0} {$j < 8} {incr j} {
     set site(17,$j) [list trim [lindex $trim_column $j] VSS]
 }
 
-# The trim column sits 0.6 um further out, so that its mirrored cells do not
+# The trim column sits 0.3 um further out, so that its mirrored cells do not
 # overlap the ring's.
 proc centre_x {i} {
     global pitch origin_x
-    return [expr {$origin_x + ($i + 0.5) * $pitch + ($i == 17 ? 0.6 : 0.0)}]
+    return [expr {$origin_x + ($i + 0.5) * $pitch + ($i == 17 ? 0.3 : 0.0)}]
 }
 proc centre_y {j} {global pitch origin_y; return [expr {$origin_y + ($j + 0.5) * $pitch}]}
+proc gap_y {j} {global pitch; return [expr {[centre_y $j] + $pitch / 2.0}]}
 
 # capm half size of a site's device
 proc half_size {i j} {
-    global site trim_size
+    global site bridge_size trim_size
     lassign $site($i,$j) kind top
     switch -- $kind {
-        bridge  {return 3.895}
+        bridge  {return [expr {$bridge_size / 2.0}]}
         trim    {return [expr {[dict get $trim_size $top] / 2.0}]}
         default {return 3.5}
     }
 }
 
+# Bit 5 turns its strip towards its Y neighbour, and the bridge turns its
+# larger plate away from bit 5.
+proc is_mirrored {i j} {
+    global site mirrored_columns
+    lassign $site($i,$j) kind top bottom
+    if {$kind eq "trim" || $bottom eq "b5"} {return 1}
+    if {$kind eq "bridge" || $kind eq "dummy" && $i in {0 9 16}} {return 0}
+    return [expr {$i in $mirrored_columns}]
+}
+
 # Plate (met3) box of a site, relative to its centre. The generator's plate
-# reaches 0.2 um past the capm, and 1.66 um on the side of its own via3 strip.
-# Trim plates are mirrored, so that their strip faces the ring.
+# reaches 0.2 um past the capm, and 1.66 um on the side of its via3 strip.
 proc plate_box {i j} {
-    global site
     set a [half_size $i $j]
-    if {[lindex $site($i,$j) 0] eq "trim"} {
+    if {[is_mirrored $i $j]} {
         return [list [expr {-$a - 1.66}] [expr {-$a - 0.2}] [expr {$a + 0.2}] [expr {$a + 0.2}]]
     }
     return [list [expr {-$a - 0.2}] [expr {-$a - 0.2}] [expr {$a + 1.66}] [expr {$a + 0.2}]]
+}
+
+# Top plates join across the gaps on met4 at one place in each column, on
+# the side away from the via3 strips, and no tab or track comes under it.
+proc bridge_x {i} {
+    global mirrored_columns
+    return [expr {[centre_x $i] + ($i in $mirrored_columns ? 2.6 : -2.6)}]
 }
 
 # ----------------------------------------------------------------------------
@@ -177,14 +202,129 @@ edit
 switch_row
 
 # ----------------------------------------------------------------------------
+# Bottom-plate tracks
+# ----------------------------------------------------------------------------
+
+# Pins of the row, by the net each one carries
+set pin_net {
+    x_reset X  y_reset Y  y_trim0 Y  y_trim1 Y  y_trim2 Y  y_trim3 Y
+    rail_VSS VSS  rail_VSS_left VSS  rail_VSS_right VSS
+}
+foreach name {b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 b10 bt tc0 tc1 tc2 tc3} {
+    dict set pin_net $name $name
+}
+
+proc near_pin {x net} {
+    global row_pin pin_net
+    dict for {name owner} $pin_net {
+        if {$owner ne $net && abs([lindex $row_pin($name) 0] - $x) < 0.7} {return 1}
+    }
+    return 0
+}
+
+# Every unit hangs one short met3 tab of the same shape below its plate, just
+# deep enough for a via2 0.1 um clear of its capm, and drops to its bit's
+# met2 track, which runs under the column to the channel. Units are never
+# joined on met3 and the tabs stay far from the contact of the unit below,
+# so each bit carries the same parasitic to its top plate per unit.
+#
+# Tracks fill a column from its strip side, clear of the top-plate bridges
+# and inside the plate of every unit they serve. Where the gaps leave a met2
+# track open to the X contacts, the track nearest them picks up about 0.1 fF
+# a column, so in the upper group a VSS track takes that place and the bit
+# tracks lie outside it.
+set tracks {}
+set shield_columns {}
+foreach i [lsort -integer -unique [lmap key [array names site] {lindex [split $key ,] 0}]] {
+    set x [centre_x $i]
+    set units [dict create]
+    foreach key [array names site $i,*] {
+        lassign $site($key) kind top net
+        if {$kind eq "unit"} {dict lappend units $net [lindex [split $key ,] 1]}
+    }
+    if {![dict size $units]} continue
+
+    set side [expr {$i in $mirrored_columns ? -1.0 : 1.0}]
+    if {[llength [lmap net [dict keys $units] {expr {$net in {b6 b7 b8 b9 b10} ? $net : [continue]}}]]} {
+        set steps {4.85 4.4 3.95}
+        lappend shield_columns $i [expr {$x + $side * 3.5}] \
+            [lindex [lsort -integer [concat {*}[dict values $units]]] end]
+    } else {
+        set steps {4.8 4.2 3.6 3.0 2.4 1.8 1.2 0.6 0.0 -0.6 -1.2}
+    }
+
+    set used {}
+    set order [lsort -integer -decreasing -index 1 [lmap net [dict keys $units] {
+        list $net [llength [dict get $units $net]]}]]
+    foreach net [lmap item $order {lindex $item 0}] {
+        set rows [lsort -integer [dict get $units $net]]
+        set fitting {}
+        foreach step $steps {
+            set track_x [expr {$x + $side * $step}]
+            if {$track_x in $used} continue
+            set fits 1
+            foreach j $rows {
+                lassign [plate_box $i $j] left bottom right top
+                if {$side * $step - 0.3 < $left || $side * $step + 0.3 > $right} {set fits 0}
+            }
+            if {$fits} {lappend fitting $track_x}
+        }
+        set clear [lsearch -all -inline -not -exact [lmap track_x $fitting {
+            expr {[near_pin $track_x $net] ? "" : $track_x}}] ""]
+        set track_x [lindex [concat $clear $fitting] 0]
+        if {$track_x eq ""} {error "column $i has no room for the track of $net"}
+        lappend used $track_x
+        lappend tracks [list $net $track_x $i $rows]
+    }
+}
+
+# ----------------------------------------------------------------------------
 # Channel between the row and the array
 # ----------------------------------------------------------------------------
 
-# Buses top to bottom. The upper bits lie above the VSS shield and the
-# calibration group's nets below it, and the buses whose reach comes closest
-# to the other group's switches sit next to the shield, so that no route of
-# one group crosses or runs beside one of the other.
-set bus_order {b10 b8 b7 b6 b9 X VSS Y tc0 tc1 tc2 tc3 bt b4 b3 b2 b1 b0 b5}
+# Buses in two bands, top to bottom, parted by the VSS shield: the upper bits
+# and X above it, the calibration group's nets below. Neither band reaches
+# over the other group's switches. Inside a band a bus moves below every
+# track that would otherwise meet its pin's drop.
+set bands {
+    {b10 b8 b7 b6 b9 X}
+    {Y tc0 tc1 tc2 tc3 bt b4 b3 b2 b1 b0 b5}
+}
+
+proc order_band {nets} {
+    global tracks row_pin pin_net
+    foreach net $nets {set above($net) {}}
+    foreach item $tracks {
+        lassign $item net track_x
+        if {$net ni $nets} continue
+        dict for {name owner} $pin_net {
+            if {$owner ne $net && $owner in $nets
+                    && abs([lindex $row_pin($name) 0] - $track_x) < 0.7} {
+                lappend above($owner) $net
+            }
+        }
+    }
+    set placed {}
+    while {[llength $placed] < [llength $nets]} {
+        set next ""
+        foreach net $nets {
+            if {$net in $placed} continue
+            set waiting 0
+            foreach other $above($net) {
+                if {$other ni $placed} {set waiting 1}
+            }
+            if {!$waiting} {
+                set next $net
+                break
+            }
+        }
+        if {$next eq ""} {error "no order of the buses $nets clears every pin"}
+        lappend placed $next
+    }
+    return $placed
+}
+
+set bus_order [concat [order_band [lindex $bands 0]] VSS [order_band [lindex $bands 1]]]
 set bus_width {VSS 1.0}
 
 set cursor [expr {$row_top + 1.2}]
@@ -197,32 +337,33 @@ foreach net [lreverse $bus_order] {
 
 # VSS strip under the ring's bottom row, then the array
 set strip_bottom [expr {$cursor + 0.1}]
-set origin_x 0.0
+set strip_top [expr {$strip_bottom + 0.9}]
+set strip_via_y [expr {$strip_bottom + 0.45}]
 set origin_y [expr {$strip_bottom + 0.8 + 3.7 - $pitch / 2.0}]
 
-# Pins of the row, by the net each one carries
-set pin_net {
-    x_reset X  y_reset Y  y_trim0 Y  y_trim1 Y  y_trim2 Y  y_trim3 Y
-    rail_VSS VSS  rail_VSS_left VSS  rail_VSS_right VSS
-}
-foreach name {b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 b10 bt tc0 tc1 tc2 tc3} {
-    dict set pin_net $name $name
-}
-
-# Vertical met2 pieces in the channel and the array: {net x width bottom top}
+# Vertical met2 in the channel and the array: {net x width bottom top}
 set verticals {}
+set shields {}
 foreach {name net} $pin_net {
     lassign $row_pin($name) x y
     lappend verticals [list $net $x 0.5 $y [expr {$bus_y($net) + 0.2}]]
     lappend bus_reach($net) $x
 }
+foreach item $tracks {
+    lassign $item net x i rows
+    set top [expr {[centre_y [lindex $rows end]] - [half_size $i [lindex $rows end]] - 0.05}]
+    lappend verticals [list $net $x 0.3 [expr {$bus_y($net) - 0.2}] $top]
+    lappend bus_reach($net) $x
+}
+foreach {i x row} $shield_columns {
+    lappend shields [list VSS $x 0.3 [expr {$strip_via_y - 0.2}] [centre_y $row]]
+}
 
-proc clashes {x width bottom top {skip ""}} {
-    global verticals
-    foreach item $verticals {
-        lassign $item net other_x other_width other_bottom other_top
-        if {$net eq $skip} continue
-        if {abs($x - $other_x) < ($width + $other_width) / 2.0 + 0.3
+proc clashes {x width bottom top {net ""}} {
+    global verticals shields
+    foreach item [concat $verticals $shields] {
+        lassign $item other other_x other_width other_bottom other_top
+        if {$other ne $net && abs($x - $other_x) < ($width + $other_width) / 2.0 + 0.14
                 && $bottom < $other_top + 0.3 && $other_bottom < $top + 0.3} {
             return 1
         }
@@ -230,13 +371,31 @@ proc clashes {x width bottom top {skip ""}} {
     return 0
 }
 
-# First free x near a wanted one, from a list of offsets
-proc free_x {wanted offsets width bottom top {skip ""}} {
-    foreach offset $offsets {
+# VSS verticals from the strip down to the shield bus, at both ends and under
+# the shared ring column
+foreach wanted [list [expr {[centre_x 0] - 2.7}] [centre_x 9] [centre_x 16]] {
+    set bottom [expr {$bus_y(VSS) - 0.2}]
+    set top [expr {$strip_via_y + 0.2}]
+    set found 0
+    foreach offset {0 0.6 -0.6 1.2 -1.2 1.8 -1.8 2.4 -2.4} {
         set x [expr {$wanted + $offset}]
-        if {![clashes $x $width $bottom $top $skip]} {return $x}
+        if {![clashes $x 0.3 $bottom $top VSS]} {
+            set found 1
+            break
+        }
     }
-    error "no free track near x = $wanted"
+    if {!$found} {error "no room for a VSS vertical near x = $wanted"}
+    lappend verticals [list VSS $x 0.3 $bottom $top]
+    lappend bus_reach(VSS) $x
+    via via2 $x $strip_via_y
+}
+
+# Every met2 vertical must clear every other net's
+foreach item [concat $verticals $shields] {
+    lassign $item net x width bottom top
+    if {[clashes $x $width $bottom $top $net]} {
+        error "met2 of $net at x = [um $x] meets another net's"
+    }
 }
 
 # ----------------------------------------------------------------------------
@@ -260,10 +419,10 @@ foreach key [lsort -dictionary [array names site]] {
     set name [format %s_%02d $stem $index]
 
     # The generator puts its cell's lower left at the box. Its capm sits
-    # 0.73 um left of the cell's centre, so the capm is centred on the site.
-    set mirror [expr {$kind eq "trim"}]
-    set shift [expr {$mirror ? -0.73 : 0.73}]
-    set cell_x [expr {[centre_x $i] + $shift}]
+    # 0.73 um off the cell's centre, away from the strip, so the cell is
+    # shifted to centre the capm on the site.
+    set mirror [is_mirrored $i $j]
+    set cell_x [expr {[centre_x $i] + ($mirror ? -0.73 : 0.73)}]
     set cell_y [centre_y $j]
     set half_x [expr {$a + 0.93}]
     set half_y [expr {$a + 0.2}]
@@ -326,74 +485,34 @@ foreach key [array names site] {
 foreach key [array names site] {
     lassign [split $key ,] i j
     if {[lindex $site($key) 0] ne "dummy"} continue
+    set side [expr {[is_mirrored $i $j] ? -1.0 : 1.0}]
     set x [centre_x $i]
     set y [centre_y $j]
-    rect metal4 [expr {$x + 3.2}] [expr {$y - 0.5}] [expr {$x + 4.76}] [expr {$y + 0.5}]
+    rect metal4 [expr {$x + $side * 3.2}] [expr {$y - 0.5}] [expr {$x + $side * 4.76}] [expr {$y + 0.5}]
 }
 
 # Strip under the bottom row, which the VSS verticals tap
-set strip_top [expr {$strip_bottom + 0.9}]
 set strip_left [expr {[centre_x 0] - 3.7}]
 set strip_right [expr {[centre_x 17] + 4.095}]
 rect metal3 $strip_left $strip_bottom $strip_right $strip_top
-
-# VSS verticals from the strip down to the shield bus, at both ends and under
-# the shared ring column
-set strip_via_y [expr {($strip_bottom + $strip_top) / 2.0}]
-foreach wanted [list [expr {$strip_left + 1.0}] [centre_x 9] [centre_x 16]] {
-    set bottom [expr {$bus_y(VSS) - 0.2}]
-    set top [expr {$strip_via_y + 0.2}]
-    set x [free_x $wanted {0 0.6 -0.6 1.2 -1.2 1.8 -1.8 2.4 -2.4} 0.3 $bottom $top]
-    lappend verticals [list VSS $x 0.3 $bottom $top]
-    lappend bus_reach(VSS) $x
-    via via2 $x $strip_via_y
-}
 
 # ----------------------------------------------------------------------------
 # Bottom plates
 # ----------------------------------------------------------------------------
 
-# Units of one bit that touch in a column share met3. The lowest unit of each
-# run hangs a met3 tab into the gap below, which stops 1.34 um short of the
-# capm underneath, and drops to a met2 track that runs under the column to
-# the channel.
-set track_offsets {0.0 0.6 -0.6 1.2 -1.2 1.8 -1.8 2.4 -2.4 3.0 -3.0 3.6 4.2 4.8}
-set bottom_nets {}
-
-foreach column [lsort -integer -unique [lmap key [array names site] {lindex [split $key ,] 0}]] {
-    set i $column
-    set x [centre_x $i]
-    set j 0
-    while {[info exists site($i,$j)]} {
-        lassign $site($i,$j) kind top net
-        if {$kind ne "unit"} {incr j; continue}
-
-        # extent of the run
-        set last $j
-        while {[info exists site($i,[expr {$last + 1}])]
-                && [lindex $site($i,[expr {$last + 1}]) 0] eq "unit"
-                && [lindex $site($i,[expr {$last + 1}]) 2] eq $net} {
-            incr last
-            set lower_y [centre_y [expr {$last - 1}]]
-            rect metal3 [expr {$x - 3.7}] [expr {$lower_y + 3.6}] \
-                [expr {$x + 5.16}] [expr {[centre_y $last] - 3.6}]
-        }
-
-        # tab under the lowest unit
-        set y [centre_y $j]
-        set gap [expr {$pitch - 3.5 - [half_size $i [expr {$j - 1}]]}]
-        set tab_bottom [expr {$y - 3.5 - ($gap - 1.34)}]
-        set via_y [expr {$tab_bottom + 0.2}]
-        set bottom [expr {$bus_y($net) - 0.2}]
-        set track_x [free_x $x $track_offsets 0.3 $bottom [expr {$via_y + 0.2}]]
-        rect metal3 [expr {$track_x - 0.2}] $tab_bottom [expr {$track_x + 0.2}] [expr {$y - 3.6}]
-        via via2 $track_x $via_y
-        lappend verticals [list $net $track_x 0.3 $bottom [expr {$via_y + 0.2}]]
-        lappend bus_reach($net) $track_x
-        if {$net ni $bottom_nets} {lappend bottom_nets $net}
-
-        set j [expr {$last + 1}]
+foreach item $tracks {
+    lassign $item net x i rows
+    foreach j $rows {
+        set capm_bottom [expr {[centre_y $j] - [half_size $i $j]}]
+        rect metal3 [expr {$x - 0.2}] [expr {$capm_bottom - 0.45}] [expr {$x + 0.2}] [expr {$capm_bottom - 0.1}]
+        via via2 $x [expr {$capm_bottom - 0.25}]
     }
+}
+
+foreach item $shields {
+    lassign $item net x width bottom top
+    rect metal2 [expr {$x - $width / 2.0}] $bottom [expr {$x + $width / 2.0}] $top
+    via via2 $x $strip_via_y
 }
 
 foreach item $verticals {
@@ -406,88 +525,96 @@ foreach item $verticals {
 # Top plates
 # ----------------------------------------------------------------------------
 
-# Each group's top plates form a met4 mesh: a rung in every gap between its
-# rows, and each unit's contact joined to the rungs above and below it.
-# Rungs clear every other contact by 1.345 um and every via3 strip by 1 um.
-# A rung skips the columns where a unit of the other top plate meets the gap.
-proc top_mesh {net other columns rows} {
-    global site pitch rung
-    set last_row [lindex $rows end]
-    foreach j [lrange $rows 0 end-1] {
-        set y [expr {[centre_y $j] + $pitch / 2.0}]
-        set run {}
-        foreach i [concat $columns none] {
-            set open [expr {$i ne "none"
-                && [lindex $site($i,$j) 1] ne $other
-                && [lindex $site($i,[expr {$j + 1}]) 1] ne $other}]
-            if {$open} {
-                lappend run $i
-                set rung($i,$j) 1
-            } elseif {[llength $run]} {
-                rect metal4 [expr {[centre_x [lindex $run 0]] - 3.305}] [expr {$y - 0.6}] \
-                    [expr {[centre_x [lindex $run end]] + 3.305}] [expr {$y + 0.6}]
-                set run {}
+proc top_of {i j} {
+    global site
+    if {![info exists site($i,$j)]} {return ""}
+    return [lindex $site($i,$j) 1]
+}
+
+proc contact_half {i j} {return [expr {[half_size $i $j] - 0.195}]}
+
+# Met4 from a unit's contact into the gap above (up) or below (down), ending
+# 0.65 um past the gap's centre line
+proc stub {i j direction} {
+    set x [bridge_x $i]
+    set y [centre_y $j]
+    set c [contact_half $i $j]
+    if {$direction eq "up"} {
+        rect metal4 [expr {$x - 0.6}] [expr {$y + $c - 0.1}] [expr {$x + 0.6}] [expr {[gap_y $j] + 0.65}]
+    } else {
+        rect metal4 [expr {$x - 0.6}] [expr {[gap_y [expr {$j - 1}]] - 0.65}] [expr {$x + 0.6}] [expr {$y - $c + 0.1}]
+    }
+}
+
+# Bridges between neighbours of one top plate in a column, and rungs across
+# the group in the gaps listed, each column's neighbours stubbed onto them
+proc top_plate {net columns rows rung_gaps} {
+    foreach i $columns {
+        foreach j [lrange $rows 0 end-1] {
+            set up [expr {$j + 1}]
+            if {[top_of $i $j] eq $net && [top_of $i $up] eq $net} {
+                stub $i $j up
+                stub $i $up down
             }
         }
     }
-    foreach i $columns {
-        foreach j $rows {
-            lassign $site($i,$j) kind top
-            if {$kind ne "unit" || $top ne $net} continue
-            set x [centre_x $i]
-            set y [centre_y $j]
-            if {[info exists rung($i,$j)]} {
-                rect metal4 [expr {$x - 3.305}] [expr {$y + 3.2}] [expr {$x + 3.305}] [expr {$y + 4.75}]
-            }
-            if {[info exists rung($i,[expr {$j - 1}])]} {
-                rect metal4 [expr {$x - 3.305}] [expr {$y - 4.75}] [expr {$x + 3.305}] [expr {$y - 3.2}]
-            }
+    foreach j $rung_gaps {
+        set y [gap_y $j]
+        rect metal4 [expr {[bridge_x [lindex $columns 0]] - 0.6}] [expr {$y - 0.6}] \
+            [expr {[bridge_x [lindex $columns end]] + 0.6}] [expr {$y + 0.6}]
+        foreach i $columns {
+            if {[top_of $i $j] eq $net} {stub $i $j up}
+            if {[top_of $i [expr {$j + 1}]] eq $net} {stub $i [expr {$j + 1}] down}
         }
     }
 }
 
-top_mesh X Y {1 2 3 4 5 6 7 8} {1 2 3 4 5 6 7 8}
-top_mesh Y X {10 11 12 13 14 15} {1 2 3 4 5 6}
+top_plate X {1 2 3 4 5 6 7 8} {1 2 3 4 5 6 7 8} {}
+top_plate Y {10 11 12 13 14 15} {1 2 3 4 5 6} {1 5}
 
-# Bridge: its bottom plate strip joins the Y contact on its right
+# Bridge capacitor: its bottom plate strip joins the Y contact on its right
 foreach key [array names site] {
     if {[lindex $site($key) 0] ne "bridge"} continue
     lassign [split $key ,] i j
     set x [centre_x $i]
     set y [centre_y $j]
-    rect metal4 [expr {$x + 5.0}] [expr {$y - 0.5}] [expr {[centre_x [expr {$i + 1}]] - 3.2}] [expr {$y + 0.5}]
+    rect metal4 [expr {$x + 5.0}] [expr {$y - 0.5}] \
+        [expr {[centre_x [expr {$i + 1}]] - [contact_half [expr {$i + 1}] $j] + 0.1}] [expr {$y + 0.5}]
 }
 
-# Magic allows no via4 over a MIM contact, so every via4 lands on met4 in a
-# gap between rows.
-proc gap_y {j} {global pitch; return [expr {[centre_y $j] + $pitch / 2.0}]}
-
-# X on met5: along the gap under the top row of the upper group, then down
+# X on met5, along the gap under the top row of the upper group, then down
 # onto bit 5 and the bridge from above, so that it crosses no route of the
-# calibration group. Each drop lands on a pad over its unit, which also keeps
-# it away from the termination unit under the bridge.
+# calibration group. Each drop runs in the empty gap on the contact side of
+# its column, clear of the Y contacts, and reaches its unit through a met4
+# pad in the gap above it. Magic allows no via4 over a MIM contact, so every
+# via4 lands on met4 in a gap. Bit 5 also gets a stub below, as every upper
+# unit has, so that it carries the same top-plate wiring.
 set x_row [gap_y 7]
-for {set i 1} {$i <= 8} {incr i} {via via4 [centre_x $i] $x_row}
-set x_right [centre_x 1]
+set x_right [bridge_x 1]
+for {set i 1} {$i <= 8} {incr i} {
+    stub $i 7 up
+    via via4 [bridge_x $i] $x_row
+}
 foreach key [lsort [array names site]] {
     lassign [split $key ,] i j
-    lassign $site($key) kind top
-    if {$top ne "X" || $i < 10} continue
-    set x [centre_x $i]
-    set a [half_size $i $j]
+    if {[top_of $i $j] ne "X" || $i < 10} continue
+    set drop_x [expr {[centre_x $i] + ($i in $mirrored_columns ? 5.4 : -5.4)}]
     set y [gap_y $j]
-    rect metal4 [expr {$x - 3.305}] [expr {[centre_y $j] + $a - 0.3}] [expr {$x + 3.305}] [expr {$y + 0.65}]
-    rect metal5 [expr {$x - 0.8}] [expr {$y - 0.75}] [expr {$x + 0.8}] $x_row
-    via via4 $x $y
-    set x_right [expr {max($x_right, $x)}]
+    stub $i $j up
+    if {[lindex $site($key) 0] eq "unit"} {stub $i $j down}
+    rect metal4 [expr {min($drop_x, [bridge_x $i]) - 0.65}] [expr {$y - 0.65}] \
+        [expr {max($drop_x, [bridge_x $i]) + 0.65}] [expr {$y + 0.65}]
+    rect metal5 [expr {$drop_x - 0.8}] [expr {$y - 0.75}] [expr {$drop_x + 0.8}] $x_row
+    via via4 $drop_x $y
+    set x_right [expr {max($x_right, $drop_x)}]
 }
-rect metal5 [expr {[centre_x 1] - 0.8}] [expr {$x_row - 0.8}] [expr {$x_right + 0.8}] [expr {$x_row + 0.8}]
+rect metal5 [expr {[bridge_x 1] - 0.8}] [expr {$x_row - 0.8}] [expr {$x_right + 0.8}] [expr {$x_row + 0.8}]
 
-# X and Y down to the channel on met5, from a rung of the first gap, each
+# X and Y down to the channel on met5 from the first gap of a column, each
 # landing on met4 and then on its bus through a via3 beside the via4
 proc drop_met5 {net i toward} {
     global bus_y bus_reach
-    set x [centre_x $i]
+    set x [bridge_x $i]
     set y [gap_y 1]
     set landing $bus_y($net)
     rect metal5 [expr {$x - 0.8}] [expr {$landing - 0.75}] [expr {$x + 0.8}] [expr {$y + 0.75}]
@@ -516,7 +643,7 @@ set previous ""
 for {set j 0} {$j < 8} {incr j} {
     set net [lindex $trim_column $j]
     set y [centre_y $j]
-    set contact [expr {[half_size 17 $j] - 0.195}]
+    set contact [contact_half 17 $j]
     if {$net eq $previous} {
         rect metal4 [expr {$trim_x - 1.5}] [expr {[centre_y [expr {$j - 1}]] + 1.0}] \
             [expr {$trim_x + 1.5}] [expr {$y - 1.0}]
@@ -548,9 +675,9 @@ paint_vias
 # Labels
 # ----------------------------------------------------------------------------
 
-put_label X metal4 [centre_x 1] [gap_y 7]
-put_label Y metal4 [centre_x 15] [gap_y 1]
-foreach net $bottom_nets {
+put_label X metal4 [bridge_x 1] [gap_y 7]
+put_label Y metal4 [bridge_x 15] [gap_y 1]
+foreach net [lsort -unique [lmap item $tracks {lindex $item 0}]] {
     put_label $net metal3 [lindex [lsort -real $bus_reach($net)] 0] $bus_y($net)
 }
 foreach net {tc0 tc1 tc2 tc3} {
@@ -562,6 +689,6 @@ foreach net {tc0 tc1 tc2 tc3} {
 # ----------------------------------------------------------------------------
 
 select top cell
-puts "padtrim_core: [box size] internal units, origin_y [um $origin_y] um"
+puts "padtrim_core: [box size] internal units, row_top [um $row_top] um, buses $bus_order"
 gds write padtrim_core.gds
 quit -noprompt
