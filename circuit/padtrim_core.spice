@@ -49,7 +49,10 @@ XMl10 lon  elb  VDD   VDD sky130_fd_pr__pfet_01v8 w={wdp}  l=0.15 ad={wdp*0.29} 
 * Y sits while a trim capacitor follows it. They are drawn in nsw and nph
 * fingers with OUT on the even strips; past one finger at l = 0.15 the
 * generator stretches the pitch, so end strips are 0.31 um and inner ones
-* 0.33 um, while at l = 0.35 every strip is 0.29 um.
+* 0.33 um, while at l = 0.35 every strip is 0.29 um. The areas are written
+* out on each device because ngspice rejects a .param inside a subcircuit
+* that is defined twice, as it is when a bench includes this file and
+* signoff supplies the cell as well.
 XMs1  OUT  hon  HI    VSS sky130_fd_pr__nfet_01v8 w={wsw}  l=0.15
 + ad={nsw == 1 ? 0.29*wsw : 0.29*wsw/nsw + 0.165*wsw} as={nsw == 1 ? 0.29*wsw : 0.165*wsw}
 + pd={nsw == 1 ? 2*wsw + 0.58 : wsw*(nsw + 2)/nsw + 0.58 + 0.33*nsw} ps={nsw == 1 ? 2*wsw + 0.58 : wsw + 0.33*nsw}
