@@ -750,7 +750,7 @@ proc switch_row {} {
     }
     set used 5.28
     foreach {name wsw wph wdn wdp data out} $cells {
-        set used [expr {$used + 1.32 * ($wdn > 1.68 ? 9 : 6)}]
+        set used [expr {$used + 1.32 * (($wdn > 1.68 ? 8 : 6) + ($wsw > 6.72 ? 1 : 0))}]
     }
     set gap [expr {floor(($upper_span - $x - $used) / 6.0 * 100.0) / 100.0}]
 
