@@ -5,13 +5,7 @@
 # A run that stops early must leave no GDS behind
 file delete -force padtrim_core.gds
 
-set layout_dir [file dirname [file normalize [info script]]]
-if {[file exists $layout_dir/switch_row.tcl]} {
-    source $layout_dir/switch_row.tcl
-}
-if {[info procs switch_row] eq ""} {
-    source $layout_dir/switch_row_stub.tcl
-}
+source [file join [file dirname [file normalize [info script]]] switch_row.tcl]
 
 # ----------------------------------------------------------------------------
 # Drawing helpers (um, snapped to the 5 nm grid)
@@ -28,7 +22,7 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# Vias are painted last, over metal that is already there.
+# Vias, painted last
 set pending_vias {}
 
 proc via {layer x y} {
@@ -145,7 +139,7 @@ for {set j 0} {$j < 8} {incr j} {
 }
 
 # The trim column sits 0.3 um further out, so that its mirrored cells do not
-# overlap the ring's.
+# overlap the ring's
 proc centre_x {i} {
     global pitch origin_x
     return [expr {$origin_x + ($i + 0.5) * $pitch + ($i == 17 ? 0.3 : 0.0)}]
@@ -165,7 +159,7 @@ proc half_size {i j} {
 }
 
 # Bit 5 turns its strip towards its Y neighbour, and the bridge turns its
-# larger plate away from bit 5.
+# larger plate away from bit 5
 proc is_mirrored {i j} {
     global site mirrored_columns
     lassign $site($i,$j) kind top bottom
@@ -185,7 +179,7 @@ proc plate_box {i j} {
 }
 
 # Top plates join across the gaps on met4 at one place in each column, on
-# the side away from the via3 strips, and no tab or track comes under it.
+# the side away from the via3 strips, where no tab or track runs.
 proc bridge_x {i} {
     global mirrored_columns
     return [expr {[centre_x $i] + ($i in $mirrored_columns ? 2.6 : -2.6)}]
@@ -205,7 +199,7 @@ switch_row
 # Bottom-plate tracks
 # ----------------------------------------------------------------------------
 
-# Pins of the row, by the net each one carries
+# Row pins by net
 set pin_net {
     x_reset X  y_reset Y  y_trim0 Y  y_trim1 Y  y_trim2 Y  y_trim3 Y
     rail_VSS VSS  rail_VSS_left VSS  rail_VSS_right VSS
@@ -245,7 +239,11 @@ foreach i [lsort -integer -unique [lmap key [array names site] {lindex [split $k
     if {![dict size $units]} continue
 
     set side [expr {$i in $mirrored_columns ? -1.0 : 1.0}]
-    if {[llength [lmap net [dict keys $units] {expr {$net in {b6 b7 b8 b9 b10} ? $net : [continue]}}]]} {
+    set upper 0
+    foreach net [dict keys $units] {
+        if {$net in {b6 b7 b8 b9 b10}} {set upper 1}
+    }
+    if {$upper} {
         set steps {4.85 4.4 3.95}
         lappend shield_columns $i [expr {$x + $side * 3.5}] \
             [lindex [lsort -integer [concat {*}[dict values $units]]] end]
@@ -269,8 +267,10 @@ foreach i [lsort -integer -unique [lmap key [array names site] {lindex [split $k
             }
             if {$fits} {lappend fitting $track_x}
         }
-        set clear [lsearch -all -inline -not -exact [lmap track_x $fitting {
-            expr {[near_pin $track_x $net] ? "" : $track_x}}] ""]
+        set clear {}
+        foreach track_x $fitting {
+            if {![near_pin $track_x $net]} {lappend clear $track_x}
+        }
         set track_x [lindex [concat $clear $fitting] 0]
         if {$track_x eq ""} {error "column $i has no room for the track of $net"}
         lappend used $track_x
@@ -335,13 +335,13 @@ foreach net [lreverse $bus_order] {
     set cursor [expr {$cursor + $width + 0.5}]
 }
 
-# VSS strip under the ring's bottom row, then the array
+# VSS strip and array above the buses
 set strip_bottom [expr {$cursor + 0.1}]
 set strip_top [expr {$strip_bottom + 0.9}]
 set strip_via_y [expr {$strip_bottom + 0.45}]
 set origin_y [expr {$strip_bottom + 0.8 + 3.7 - $pitch / 2.0}]
 
-# Vertical met2 in the channel and the array: {net x width bottom top}
+# Vertical met2, {net x width bottom top}
 set verticals {}
 set shields {}
 foreach {name net} $pin_net {
@@ -390,7 +390,7 @@ foreach wanted [list [expr {[centre_x 0] - 2.7}] [centre_x 9] [centre_x 16]] {
     via via2 $x $strip_via_y
 }
 
-# Every met2 vertical must clear every other net's
+# Met2 clearance check
 foreach item [concat $verticals $shields] {
     lassign $item net x width bottom top
     if {[clashes $x $width $bottom $top $net]} {
@@ -403,6 +403,7 @@ foreach item [concat $verticals $shields] {
 # ----------------------------------------------------------------------------
 
 set count [dict create]
+set generated [dict create]
 foreach key [lsort -dictionary [array names site]] {
     lassign [split $key ,] i j
     lassign $site($key) kind top bottom
@@ -428,7 +429,15 @@ foreach key [lsort -dictionary [array names site]] {
     set half_y [expr {$a + 0.2}]
     box [um [expr {$cell_x - $half_x}]]um [um [expr {$cell_y - $half_y}]]um \
         [um [expr {$cell_x - $half_x}]]um [um [expr {$cell_y - $half_y}]]um
-    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $size l $size
+
+    # One generator run a size, then copies
+    if {[dict exists $generated $size]} {
+        getcell [dict get $generated $size]
+        identify $name
+    } else {
+        magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $size l $size
+        dict set generated $size [instance list celldef $name]
+    }
     if {$mirror} {
         select cell $name
         sideways
@@ -446,7 +455,7 @@ proc is_ground {i j} {
     return [expr {[lindex $site($i,$j) 2] eq "VSS"}]
 }
 
-# Neighbouring ground plates are joined on met3
+# Ground plates joined on met3
 foreach key [array names site] {
     lassign [split $key ,] i j
     if {![is_ground $i $j]} continue
@@ -491,7 +500,7 @@ foreach key [array names site] {
     rect metal4 [expr {$x + $side * 3.2}] [expr {$y - 0.5}] [expr {$x + $side * 4.76}] [expr {$y + 0.5}]
 }
 
-# Strip under the bottom row, which the VSS verticals tap
+# VSS strip under the bottom row
 set strip_left [expr {[centre_x 0] - 3.7}]
 set strip_right [expr {[centre_x 17] + 4.095}]
 rect metal3 $strip_left $strip_bottom $strip_right $strip_top
@@ -572,7 +581,7 @@ proc top_plate {net columns rows rung_gaps} {
 top_plate X {1 2 3 4 5 6 7 8} {1 2 3 4 5 6 7 8} {}
 top_plate Y {10 11 12 13 14 15} {1 2 3 4 5 6} {1 5}
 
-# Bridge capacitor: its bottom plate strip joins the Y contact on its right
+# Bridge bottom plate to Y
 foreach key [array names site] {
     if {[lindex $site($key) 0] ne "bridge"} continue
     lassign [split $key ,] i j
@@ -587,8 +596,7 @@ foreach key [array names site] {
 # calibration group. Each drop runs in the empty gap on the contact side of
 # its column, clear of the Y contacts, and reaches its unit through a met4
 # pad in the gap above it. Magic allows no via4 over a MIM contact, so every
-# via4 lands on met4 in a gap. Bit 5 also gets a stub below, as every upper
-# unit has, so that it carries the same top-plate wiring.
+# via4 lands on met4 in a gap.
 set x_row [gap_y 7]
 set x_right [bridge_x 1]
 for {set i 1} {$i <= 8} {incr i} {
@@ -601,7 +609,6 @@ foreach key [lsort [array names site]] {
     set drop_x [expr {[centre_x $i] + ($i in $mirrored_columns ? 5.4 : -5.4)}]
     set y [gap_y $j]
     stub $i $j up
-    if {[lindex $site($key) 0] eq "unit"} {stub $i $j down}
     rect metal4 [expr {min($drop_x, [bridge_x $i]) - 0.65}] [expr {$y - 0.65}] \
         [expr {max($drop_x, [bridge_x $i]) + 0.65}] [expr {$y + 0.65}]
     rect metal5 [expr {$drop_x - 0.8}] [expr {$y - 0.75}] [expr {$drop_x + 0.8}] $x_row
