@@ -244,9 +244,10 @@ Xu4_15 Y b4 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 * termination
 Xut    Y  bt   sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
-* Bridge, (32 Cu + Cp,Y) / 27.25, with the bottom plate on Y because
-* the trim takes out the parasitics of Y but not those of X.
-Xcb    X  Y    sky130_fd_pr__cap_mim_m3_1 w=7.79 l=7.79
+* Bridge, (32 Cu + Cp,Y) / 27.25 with the extracted Cp,Y of about 35 fF,
+* so that balance falls near trim code 7.5. Its bottom plate is on Y
+* because the trim takes out the parasitics of Y but not those of X.
+Xcb    X  Y    sky130_fd_pr__cap_mim_m3_1 w=7.56 l=7.56
 
 * trim t = Cb/2, 2t, 4t and 8t, the larger ones from bridge-sized plates
 Xct0   tc0 VSS sky130_fd_pr__cap_mim_m3_1 w=5.46 l=5.46

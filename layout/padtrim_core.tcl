@@ -79,7 +79,7 @@ set cal_columns {
 set trim_column {tc3 tc3 tc3 tc3 tc2 tc2 tc1 tc0}
 
 # Bridge and trim MIM sizes (um), as in the schematic; units are 7 x 7
-set bridge_size 7.79
+set bridge_size 7.56
 set trim_size   {tc0 5.46 tc1 7.79 tc2 7.79 tc3 7.79}
 
 # Columns drawn mirrored, with the via3 strip on the left
