@@ -124,3 +124,52 @@ the block, what was seen, its cause and the fix now in the design.
      - The long benches run the same gate netlist in Icarus through
        d_cosim with a kit buffer at transistor level on each port; the
        power bench keeps the transistor view.
+   * - padtrim_core layout
+     - Magic's full DRC gave 408 poly.2 errors in the switch row's logic
+       tiers.
+     - With a 1.05 um channel the NMOS and PMOS gate-contact poly pads of
+       each column faced each other 0.125 um apart.
+     - Upper PMOS row raised by 0.1 um, a 1.15 um channel.
+   * - padtrim_core schematic
+     - ngspice stopped with "Mismatch: 17 formal but 7 actual params" in
+       the core bench.
+     - .param lines inside padtrim_core_switch fail when the subcircuit is
+       defined twice, as when a bench includes the file and signoff also
+       supplies the cell.
+     - Junction-area expressions written inline on each device line.
+   * - padtrim_core layout
+     - The X wiring parasitic was 2.5 fF a unit on bit 10 but 1.4 fF on
+       bit 6, about 1.4 LSB at the 1024 carry.
+     - Units of a bit were joined on met3 under full-width X rungs, and
+       the number of joins does not scale with a bit's units.
+     - No met3 joins; one identical tab a unit; narrow top-plate bridges
+       away from tabs and tracks (5.07 to 5.10 fF a unit on bits 5 to 10).
+   * - padtrim_core layout
+     - The bit track nearest the X contacts took 0.1 to 0.2 fF a column.
+     - Met2 tracks were open to the X contact edges between rows.
+     - A VSS shield track on the inner side of every upper column.
+   * - padtrim_core layout
+     - Magic refused every via4 placed over a MIM contact.
+     - A via4 in the parent cell may not overlap the generator's own cut.
+     - Every via4 lands on met4 in a gap between rows.
+   * - padtrim_core layout
+     - The bit 5 unit read 0.08 fF low with its tab turned left and
+       0.15 fF high facing the bridge's X contact.
+     - Its neighbours are Y units, unlike those of the upper units.
+     - Tab turned towards its Y neighbour; it now matches the upper units.
+   * - padtrim_core layout
+     - 6 fF of wiring from X to Y.
+     - The met5 drops of X ran over Y contacts.
+     - Drops moved into the gaps beside the contacts, 3.7 fF left.
+   * - padtrim_core
+     - On the extracted core the balance trim code at tt moved from 7.50
+       to 10.68.
+     - The wiring of Y to VSS extracts at 35 fF against the 150 fF
+       estimate, and 3.7 fF of X-to-Y wiring adds to the bridge.
+     - Bridge from 7.79 um to 7.56 um; balance codes 7.38, 7.16 and 7.60
+       at tt, ss and ff on the extracted core (core bench).
+   * - layout build
+     - A script error left the previous GDS in place and ``make layout``
+       passed.
+     - The build only checked that the file existed.
+     - The script deletes the GDS before it draws.
