@@ -8,9 +8,16 @@ padtrim channel: power-up, calibration, coded outputs
 .include bench/dut_mixed.inc
 .include bench/stimulus/channel_inputs.inc
 
+* The charge on the floating top plates drifts with each Newton residual,
+* which at reltol=1e-4 moved the levels after a full-scale step by 0.06 LSB,
+* so Newton runs at 1e-5. ngspice cuts trtol to 1 when XSPICE devices are
+* present; xtrtol=70 keeps the step control at the usual reltol x trtol.
+.options reltol=1e-5
+
 .control
 save v(out) v(done) v(rst_n) v(xdut.t0) v(xdut.t1) v(xdut.t2) v(xdut.t3)
-tran 10n 45.3u 0 50n
+set xtrtol=70
+tran 10n 42.05u 0 50n
 
 * Calibration
 meas tran t_reset when v(rst_n)=0.8 rise=1
@@ -22,21 +29,21 @@ meas tran trim_b3 find v(xdut.t3) at=30.9u
 
 echo "t_first_level = 32.1e-6"
 
-* Output level of each written code, averaged over 0.85 us to 0.99 us after the plates move
+* Output level of each written code, averaged over 0.60 us to 0.74 us after the plates move
 meas tran level_0    avg v(out) from=32.100u to=32.240u
-meas tran level_2047 avg v(out) from=33.100u to=33.240u
-meas tran level_31   avg v(out) from=34.100u to=34.240u
-meas tran level_32   avg v(out) from=35.100u to=35.240u
-meas tran level_63   avg v(out) from=36.100u to=36.240u
-meas tran level_64   avg v(out) from=37.100u to=37.240u
-meas tran level_127  avg v(out) from=38.100u to=38.240u
-meas tran level_128  avg v(out) from=39.100u to=39.240u
-meas tran level_255  avg v(out) from=40.100u to=40.240u
-meas tran level_256  avg v(out) from=41.100u to=41.240u
-meas tran level_511  avg v(out) from=42.100u to=42.240u
-meas tran level_512  avg v(out) from=43.100u to=43.240u
-meas tran level_1023 avg v(out) from=44.100u to=44.240u
-meas tran level_1024 avg v(out) from=45.100u to=45.240u
+meas tran level_2047 avg v(out) from=32.850u to=32.990u
+meas tran level_31   avg v(out) from=33.600u to=33.740u
+meas tran level_32   avg v(out) from=34.350u to=34.490u
+meas tran level_63   avg v(out) from=35.100u to=35.240u
+meas tran level_64   avg v(out) from=35.850u to=35.990u
+meas tran level_127  avg v(out) from=36.600u to=36.740u
+meas tran level_128  avg v(out) from=37.350u to=37.490u
+meas tran level_255  avg v(out) from=38.100u to=38.240u
+meas tran level_256  avg v(out) from=38.850u to=38.990u
+meas tran level_511  avg v(out) from=39.600u to=39.740u
+meas tran level_512  avg v(out) from=40.350u to=40.490u
+meas tran level_1023 avg v(out) from=41.100u to=41.240u
+meas tran level_1024 avg v(out) from=41.850u to=41.990u
 .endc
 
 .end

@@ -11,8 +11,12 @@ padtrim droop: a near full-scale code held for 100 us
 .include bench/dut_mixed.inc
 .include bench/stimulus/droop_inputs.inc
 
+* Newton at 1e-5 and step control at reltol x trtol = 7e-4, as in the channel
+.options reltol=1e-5
+
 .control
 save v(out)
+set xtrtol=70
 tran 10n 112.0u 0 50n
 
 * Endpoints, then the held code at both ends of 100 us, at like clock phases

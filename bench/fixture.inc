@@ -6,9 +6,9 @@
 .include circuit/padtrim_channel.spice
 .include circuit/padtrim_core_wires.spice
 
-* The array's small steps need a tight Newton tolerance, and the droop needs
-* gmin far below the default, which alone gives 1 pA/V on each floating node
-.options reltol=1e-4 gmin=1e-15
+* The droop needs gmin far below the default, which alone gives 1 pA/V on
+* each floating node. Each bench sets its own reltol.
+.options gmin=1e-15
 
 * Supply ramp, then the bench's own source impedance and decoupling
 VVDD    VDD_SRC 0    PWL(0 0 1u {vdd})

@@ -13,6 +13,8 @@ padtrim late bias: calibration with IBIAS arriving 9 us after RST_N
 .include bench/dut_mixed.inc
 .include bench/stimulus/channel_inputs.inc
 
+.options reltol=1e-4
+
 .control
 save v(done) v(cal_fail) v(rst_n) v(ibias) v(xdut.t0) v(xdut.t1) v(xdut.t2) v(xdut.t3)
 alter @iibias[pwl] = [ 0 0 13.06u 0 13.07u 5u 100u 5u ]

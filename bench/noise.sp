@@ -101,7 +101,10 @@ CBUFW     buf_out         0               40f
 
 .control
 save v(cmp_time_vdd) v(cmp_time_out) v(xtime.release_b) v(xtime.latch_p) v(xtime.latch_n) v(xtime.ramp_inp) v(xtime.ramp_hold)
-tran 0.1n 2.8u
+
+* Steps of at most 0.5 ns give T_int within 0.01 ns of 0.1 ns steps, and the
+* same figures, in a quarter of the time
+tran 0.1n 2.8u 0 0.5n
 
 * Integration time and threshold
 let cmp_half     = v(cmp_time_vdd)[length(cmp_time_vdd) - 1] / 2

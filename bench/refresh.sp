@@ -11,6 +11,8 @@ padtrim refresh: a held code before and after a refresh
 .include bench/dut_mixed.inc
 .include bench/stimulus/refresh_inputs.inc
 
+.options reltol=1e-4
+
 .control
 save v(out)
 tran 10n 16.0u 0 50n

@@ -54,7 +54,9 @@ def settle_time(times, values, start, final, band):
 
 
 def figures(values, times, levels):
-    up, down = need(values, "t_step_up", "t_step_down")
+    done, up, down = need(values, "t_done", "t_step_up", "t_step_down")
+    if done >= up:
+        raise MeasureError("DONE rose after the step up")
     high = mean_between(times, levels, up + FINAL_FROM, up + FINAL_TO)
     low = mean_between(times, levels, down + FINAL_FROM, down + FINAL_TO)
     _, lsb = dac.span_and_lsb({0: low, dac.FULL_SCALE: high})

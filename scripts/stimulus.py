@@ -24,6 +24,8 @@ INPUTS = (
 
 CARRIES = [32 << bit for bit in range(6)]
 CHANNEL_CODES = [0, 2047] + [code for carry in CARRIES for code in (carry - 1, carry)]
+CHANNEL_FIRST_WRITE = 31.25e-6
+CHANNEL_SPACING = 3 * PERIOD
 
 
 def falling_edge(time):
@@ -88,16 +90,17 @@ def pwl_lines(events, stop):
 # ----------------------------------------------------------------------------
 
 def channel_schedule():
+    """One code every third cycle, the first after the longest calibration."""
     events = []
     for index, code in enumerate(CHANNEL_CODES):
-        events += write(31e-6 + index * 1e-6, code)
-    return events, 31e-6 + len(CHANNEL_CODES) * 1e-6
+        events += write(CHANNEL_FIRST_WRITE + index * CHANNEL_SPACING, code)
+    return events, CHANNEL_FIRST_WRITE + len(CHANNEL_CODES) * CHANNEL_SPACING
 
 
 def step_schedule():
     """Full-scale steps up and down after calibration."""
-    events = write(31e-6, 0) + write(33e-6, 2047) + write(35e-6, 0)
-    return events, 37e-6
+    events = write(31e-6, 0) + write(32e-6, 2047) + write(34e-6, 0)
+    return events, 36e-6
 
 
 def power_schedule():

@@ -9,8 +9,9 @@ import pytest
 from measure import droop, power, refresh, step
 from measure.runlog import MeasureError
 
-UP = 33.25e-6
-DOWN = 35.25e-6
+DONE = 20e-6
+UP = 32.25e-6
+DOWN = 34.25e-6
 LOW = 0.4
 HIGH = 1.2
 LSB = (HIGH - LOW) / 2047
@@ -35,8 +36,14 @@ def exponential_steps(tau_up, tau_down, dt=1e-9):
 
 def settle_of(tau_up, tau_down):
     times, levels = exponential_steps(tau_up, tau_down)
-    lines = step.figures({"t_step_up": UP, "t_step_down": DOWN}, times, levels)
+    lines = step.figures(step_values(), times, levels)
     return [value for name, value in lines if name == "settle_ns"]
+
+
+def step_values(**changes):
+    values = {"t_done": DONE, "t_step_up": UP, "t_step_down": DOWN}
+    values.update(changes)
+    return values
 
 
 def test_settle_matches_first_order_answer():
@@ -55,13 +62,25 @@ def test_step_that_never_settles_fails():
     times, levels = exponential_steps(50e-9, 30e-9)
     levels = [level + (0.01 if UP + 1.7e-6 < time < DOWN else 0.0) for time, level in zip(times, levels)]
     with pytest.raises(MeasureError):
-        step.figures({"t_step_up": UP, "t_step_down": DOWN}, times, levels)
+        step.figures(step_values(), times, levels)
 
 
 def test_step_missing_edge_time_fails():
     times, levels = exponential_steps(50e-9, 30e-9)
+    values = step_values()
+    del values["t_step_down"]
     with pytest.raises(MeasureError):
-        step.figures({"t_step_up": UP}, times, levels)
+        step.figures(values, times, levels)
+
+
+def test_step_before_calibration_done_fails():
+    times, levels = exponential_steps(50e-9, 30e-9)
+    with pytest.raises(MeasureError):
+        step.figures(step_values(t_done=UP + 10e-9), times, levels)
+    values = step_values()
+    del values["t_done"]
+    with pytest.raises(MeasureError):
+        step.figures(values, times, levels)
 
 
 def test_garbled_waveform_fails(tmp_path):
