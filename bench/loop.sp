@@ -91,7 +91,7 @@ save @m.xdut.xpt2.msky130_fd_pr__pfet_01v8[vds]     @m.xdut.xpt2.msky130_fd_pr__
 save @m.xdut.xno.msky130_fd_pr__nfet_01v8[vds]      @m.xdut.xno.msky130_fd_pr__nfet_01v8[vdsat]
 save @m.xdut.xn21.msky130_fd_pr__nfet_01v8[vds]     @m.xdut.xn21.msky130_fd_pr__nfet_01v8[vdsat]
 save @m.xdut.xp21.msky130_fd_pr__pfet_01v8[vds]     @m.xdut.xp21.msky130_fd_pr__pfet_01v8[vdsat]
-dc vx 0 0.9 1m
+dc vx 0 1.2 1m
 
 let head_pi = abs(@m.xdut.xpi.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xpi.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 let head_pf = abs(@m.xdut.xpf.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xpf.msky130_fd_pr__pfet_01v8_lvt[vdsat])
@@ -111,7 +111,7 @@ let head = (head + head_p2 - abs(head - head_p2))/2
 
 meas dc headroom_mid_v find head at=0.395
 meas dc input_low_v  when head=0.05 cross=last from=0 to=0.395
-meas dc input_high_v when head=0.05 cross=1 from=0.395 to=0.9
+meas dc input_high_v when head=0.05 cross=1 from=0.395 to=1.2
 .endc
 
 .end
