@@ -29,25 +29,27 @@ xpi   o1    INP   tail VDD sky130_fd_pr__pfet_01v8_lvt w=30 l=1 ad=8.7 as=8.7 pd
 xpf   d1    FB    tail VDD sky130_fd_pr__pfet_01v8_lvt w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
 
 * Mirror load in weak inversion, so d1 sits low enough for the pair at ff, 85 C.
+* At 1.62 V the n-well lifts the pair's threshold less, and a 16/1 unit left
+* the pair 41 mV from triode at X = 0.17 V, so the unit is 28/1.
 * Keep it the same unit as the second stage. Any gap between d1 and o1 turns
 * into an offset that grows as the pair nears triode at low X, which showed
 * up as 1.5 LSB of INL at ff with a 32/2 mirror.
-xnd   d1    d1    VSS  VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xno   o1    d1    VSS  VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xnd   d1    d1    VSS  VSS sky130_fd_pr__nfet_01v8 w=28 l=1 ad=8.12 as=8.12 pd=56.58 ps=56.58
+xno   o1    d1    VSS  VSS sky130_fd_pr__nfet_01v8 w=28 l=1 ad=8.12 as=8.12 pd=56.58 ps=56.58
 
 * ----------------------------------------------------------------------------
 * Second stage
 * ----------------------------------------------------------------------------
 
 * common source, eight mirror units for 40 uA, gm2 near 0.7 mS
-xn21  OUT   o1    VSS  VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xn22  OUT   o1    VSS  VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xn23  OUT   o1    VSS  VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xn24  OUT   o1    VSS  VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xn25  OUT   o1    VSS  VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xn26  OUT   o1    VSS  VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xn27  OUT   o1    VSS  VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xn28  OUT   o1    VSS  VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xn21  OUT   o1    VSS  VSS sky130_fd_pr__nfet_01v8 w=28 l=1 ad=8.12 as=8.12 pd=56.58 ps=56.58
+xn22  OUT   o1    VSS  VSS sky130_fd_pr__nfet_01v8 w=28 l=1 ad=8.12 as=8.12 pd=56.58 ps=56.58
+xn23  OUT   o1    VSS  VSS sky130_fd_pr__nfet_01v8 w=28 l=1 ad=8.12 as=8.12 pd=56.58 ps=56.58
+xn24  OUT   o1    VSS  VSS sky130_fd_pr__nfet_01v8 w=28 l=1 ad=8.12 as=8.12 pd=56.58 ps=56.58
+xn25  OUT   o1    VSS  VSS sky130_fd_pr__nfet_01v8 w=28 l=1 ad=8.12 as=8.12 pd=56.58 ps=56.58
+xn26  OUT   o1    VSS  VSS sky130_fd_pr__nfet_01v8 w=28 l=1 ad=8.12 as=8.12 pd=56.58 ps=56.58
+xn27  OUT   o1    VSS  VSS sky130_fd_pr__nfet_01v8 w=28 l=1 ad=8.12 as=8.12 pd=56.58 ps=56.58
+xn28  OUT   o1    VSS  VSS sky130_fd_pr__nfet_01v8 w=28 l=1 ad=8.12 as=8.12 pd=56.58 ps=56.58
 
 * current source, eight units for 40 uA
 xp21  OUT   bp    VDD  VDD sky130_fd_pr__pfet_01v8 w=8  l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
