@@ -120,6 +120,11 @@ refresh-run: logic
 	signoff sim $(CONFIG) refresh --corner ff --samples 0 --out $(BUILD)/signoff/refresh \
 	    | tee -a runs/refresh_ff.txt
 
+# Recorded runs: each block's shortest bench at the range crossings, kept in runs/
+crossings: logic
+	@mkdir -p runs
+	$(PYTHON) scripts/crossings.py --output runs/crossings.txt
+
 # ----------------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------------
