@@ -9,9 +9,10 @@ padtrim channel: power-up, calibration, coded outputs
 .include bench/stimulus/channel_inputs.inc
 
 * The charge on the floating top plates drifts with each Newton residual,
-* which at reltol=1e-4 moved the levels after a full-scale step by 0.06 LSB,
-* so Newton runs at 1e-5. ngspice cuts trtol to 1 when XSPICE devices are
-* present; xtrtol=70 keeps the step control at the usual reltol x trtol.
+* which at reltol=1e-4 moved the levels after the full-scale step by up to
+* 0.08 LSB, so Newton runs at 1e-5. ngspice cuts trtol to 1 when XSPICE
+* devices are present, and xtrtol=70 puts the step control back at the default
+* reltol x trtol of 7e-4.
 .options reltol=1e-5
 
 .control
