@@ -53,6 +53,12 @@ def test_settle_matches_first_order_answer():
     assert down == pytest.approx(30 * math.log(2047), abs=2.0)
 
 
+def test_settle_near_the_limit_is_measured():
+    # 120 ns time constants reach one LSB after about 915 ns
+    up, _ = settle_of(120e-9, 30e-9)
+    assert up == pytest.approx(120 * math.log(2047), abs=2.0)
+
+
 def test_settle_directions_not_swapped():
     up, down = settle_of(30e-9, 50e-9)
     assert up < down
