@@ -103,25 +103,25 @@ logic-bench: logic
 # Benches at one corner, while designing
 # ----------------------------------------------------------------------------
 
-$(addprefix sim-,$(BENCHES)): sim-%: logic
+$(addprefix sim-,$(BENCHES)): sim-%: logic layout
 	signoff sim $(CONFIG) $* --corner $(CORNER) --samples $(SAMPLES)
 
 # Recorded run: IBIAS 9 us after RST_N at tt, kept in runs/
-late-ibias: logic
+late-ibias: logic layout
 	@mkdir -p runs
 	echo "# written by make late-ibias: schematic netlists, tt, no mismatch" > runs/late_ibias_tt.txt
 	signoff sim $(CONFIG) late_ibias --corner tt --samples 0 --out $(BUILD)/signoff/late_ibias \
 	    | tee -a runs/late_ibias_tt.txt
 
 # Recorded run: a held code before and after a refresh at ff, kept in runs/
-refresh-run: logic
+refresh-run: logic layout
 	@mkdir -p runs
 	echo "# written by make refresh-run: schematic netlists, ff, no mismatch" > runs/refresh_ff.txt
 	signoff sim $(CONFIG) refresh --corner ff --samples 0 --out $(BUILD)/signoff/refresh \
 	    | tee -a runs/refresh_ff.txt
 
 # Recorded runs: each block's shortest bench at the range crossings, kept in runs/
-crossings: logic
+crossings: logic layout
 	@mkdir -p runs
 	$(PYTHON) scripts/crossings.py --output runs/crossings.txt
 
@@ -134,7 +134,7 @@ test: logic
 	$(PYTHON) -m pytest --version > /dev/null 2>&1 || $(PYTHON) -m pip install --quiet pytest
 	$(PYTHON) -m pytest -q tests
 
-signoff: logic
+signoff: logic layout
 	signoff run $(CONFIG)
 
 clean:

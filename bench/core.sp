@@ -5,7 +5,6 @@ padtrim core testbench
 * ----------------------------------------------------------------------------
 
 .include circuit/padtrim_core.spice
-.include circuit/padtrim_core_wires.spice
 
 * The default tolerance blurs the 190 uV step of bit 0, and the default
 * gmin puts 1 pA per volt on each junction at X and Y, more than they leak.
@@ -33,7 +32,8 @@ Crefn  VREFN  0     1n
 
 Xcore  VDD 0 VREFP VREFN X Y FB D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 FLT TERM
 +      T0 T1 T2 T3 RSTX RSTY padtrim_core
-Xwires X Y 0 padtrim_core_wires
+* route from the core's edge to the buffer input, as in the channel
+Cxroute X 0 15f
 
 * Buffer gate load. Its far end steps by 1 V once, which puts exactly
 * 30 fC on X and gives the capacitances of X and Y.

@@ -4,7 +4,6 @@
 
 .include circuit/padtrim_analog.spice
 .include circuit/padtrim_channel.spice
-.include circuit/padtrim_core_wires.spice
 
 * The droop needs gmin far below the default, which alone gives 1 pA/V on
 * each floating node. Each bench sets its own reltol.

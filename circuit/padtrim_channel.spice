@@ -8,11 +8,11 @@
 Xcore   VDD VSS VREFP VREFN X Y FB
 +       D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 FLT TERM T0 T1 T2 T3 RSTX RSTY
 +       padtrim_core
-Xwires  X Y VSS padtrim_core_wires
 Xbuffer VDD VSS IBIAS X OUT FB padtrim_buffer
 Xbus    VDD VSS OUT BUS SEL padtrim_busswitch
 
-* Estimated wire loads until drawn
+* Estimated loads of the routes outside the drawn core
+CWX     X   VSS 15f
 CWOUT   OUT VSS 30f
 CWFB    FB  VSS 10f
 
