@@ -10,8 +10,9 @@ padtrim step: full-scale steps into 5 pF through the logic
 
 * Newton at 1e-5 and step control at reltol x trtol = 7e-4, as in the channel,
 * up to the steps. Settling to 1 LSB of 2047 needs a tighter step control, so
-* the run stops before the steps and resumes with trtol at 1, which gives the
-* settling times of a run held at trtol 1 throughout.
+* the run stops before the steps and resumes with trtol at 3. At tt that read
+* the same settling times (360 ns up, 260 ns down) as trtol 1, where 10 read the step
+* up 10 ns early.
 .options reltol=1e-5
 
 .control
@@ -19,7 +20,7 @@ save v(out) v(done)
 set xtrtol=70
 stop when time > 32u
 tran 10n 36.2u 0 50n
-set xtrtol=1
+set xtrtol=3
 delete all
 resume
 meas tran t_done when v(done)=0.8 rise=1
