@@ -11,8 +11,7 @@ padtrim step: full-scale steps into 5 pF through the logic
 * Newton at 1e-5 and step control at reltol x trtol = 7e-4, as in the channel,
 * up to the steps. Settling to 1 LSB of 2047 needs a tighter step control, so
 * the run stops before the steps and resumes with trtol at 3. At tt that read
-* the same settling times (360 ns up, 260 ns down) as trtol 1, where 10 read the step
-* up 10 ns early.
+* the same settling times (360 ns up, 260 ns down) as trtol 1.
 .options reltol=1e-5
 
 .control
