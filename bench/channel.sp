@@ -12,8 +12,10 @@ padtrim channel: power-up, calibration, coded outputs
 * which at reltol=1e-4 moved the levels after the full-scale step by up to
 * 0.08 LSB, so Newton runs at 1e-5. ngspice cuts trtol to 1 when XSPICE
 * devices are present, and xtrtol=70 puts the step control back at the default
-* reltol x trtol of 7e-4.
-.options reltol=1e-5
+* reltol x trtol of 7e-4. KLU and Gear integration took a tt run from 366 to
+* 238 CPU s (four runs at a time); every level moved by -0.010 to -0.013 LSB,
+* endpoints alike, and the calibration was unchanged.
+.options reltol=1e-5 klu method=gear
 
 .control
 save v(out) v(done) v(rst_n) v(xdut.t0) v(xdut.t1) v(xdut.t2) v(xdut.t3)

@@ -11,8 +11,10 @@ padtrim droop: a near full-scale code held for 100 us
 .include bench/dut_mixed.inc
 .include bench/stimulus/droop_inputs.inc
 
-* Newton at 1e-5 and step control at reltol x trtol = 7e-4, as in the channel
-.options reltol=1e-5
+* Newton at 1e-5 and step control at reltol x trtol = 7e-4, as in the channel.
+* KLU took a tt run from 493 to 250 CPU s (four runs at a time) with the same
+* levels to 1 uV.
+.options reltol=1e-5 klu
 
 .control
 save v(out)

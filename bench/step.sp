@@ -11,8 +11,9 @@ padtrim step: full-scale steps into 5 pF through the logic
 * Newton at 1e-5 and step control at reltol x trtol = 7e-4, as in the channel,
 * up to the steps. Settling to 1 LSB of 2047 needs a tighter step control, so
 * the run stops before the steps and resumes with trtol at 3. At tt that read
-* the same settling times (360 ns up, 260 ns down) as trtol 1.
-.options reltol=1e-5
+* the same settling times (360 ns up, 260 ns down) as trtol 1. KLU took a tt
+* run from 347 to 171 CPU s (four runs at a time) with the same settling times.
+.options reltol=1e-5 klu
 
 .control
 save v(out) v(done)

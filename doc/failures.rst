@@ -173,3 +173,19 @@ the block, what was seen, its cause and the fix now in the design.
        passed.
      - The build only checked that the file existed.
      - The script deletes the GDS before it draws.
+   * - padtrim_buffer
+     - At ff, 85 C and 1.62 V (crossing ff_hot_low) the input pair was
+       41 mV from triode at X = 0.17 V.
+     - At the low supply the n-well lifts the lvt pair's threshold less,
+       and the 16/1 mirror unit set the pair's drains too low.
+     - Mirror and second-stage units widened to 28/1; the floor at that
+       crossing is now 0.147 V (runs/crossings.txt, schematic), kept as
+       the row input_floor_low_supply.
+   * - channel bench
+     - With reltol=1e-4 the levels after the full-scale step moved by up
+       to 0.08 LSB.
+     - The charge on the floating top plates drifts with each Newton
+       residual, and a full-scale step takes many time points.
+     - Newton at reltol=1e-5; xtrtol=70 keeps the step control at the
+       default reltol x trtol of 7e-4, since ngspice cuts trtol to 1 when
+       XSPICE devices are present.
