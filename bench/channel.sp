@@ -12,10 +12,13 @@ padtrim channel: power-up, calibration, coded outputs
 * which at reltol=1e-4 moved the levels after the full-scale step by up to
 * 0.08 LSB, so Newton runs at 1e-5. ngspice cuts trtol to 1 when XSPICE
 * devices are present, and xtrtol=70 puts the step control back at the default
-* reltol x trtol of 7e-4. KLU and Gear integration took a tt run from 366 to
-* 238 CPU s (four runs at a time); every level moved by -0.010 to -0.013 LSB,
-* endpoints alike, and the calibration was unchanged.
-.options reltol=1e-5 klu method=gear
+* reltol x trtol of 7e-4. KLU took a tt run from 366 to 267 CPU s (four runs
+* at a time) with the same trim code and levels to 0.0003 LSB. At ss it ended
+* calibration at trim code 8 where the default solver ends at 7 (carry DNL
+* +0.41 against -0.09 LSB): a decision there falls within the solvers'
+* rounding of the comparator's threshold. Gear integration, tried as well,
+* did the same at ff and moved every level by -0.01 LSB, so it is not used.
+.options reltol=1e-5 klu
 
 .control
 save v(out) v(done) v(rst_n) v(xdut.t0) v(xdut.t1) v(xdut.t2) v(xdut.t3)
