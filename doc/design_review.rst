@@ -28,8 +28,15 @@ that test or run is not built yet, the entry says so and the item stands in
      - Bit 5, lower array, termination, bridge and trim bank in one group
        ringed by grounded dummies; coupling into bits 6 to 10 below 0.3 fF;
        the model takes the measured coupling.
-     - Not built yet: the drawn core, its analog configuration and
-       carry_dnl on the extracted core (pending).
+     - The core's analog configuration (``signoff/padtrim_core.toml``):
+       its calibration_coupling row on the extracted core, 0.0023 LSB
+       against at most 0.1, in the clean-clone sign-off run of the core.
+       carry_dnl on the extracted core at every corner and seed in the
+       channel's configuration. Balance trim code on the extracted core
+       from the core bench (``make sim-core CORNER=...``): 7.38 at tt,
+       7.16 at ss and 7.60 at ff. The schematic of the first cut (bridge
+       7.79 um, estimated wiring) gave 7.50, 7.69 and 7.23; today's
+       schematic (bridge 7.56 um, no wiring) gives 6.36, 6.28 and 6.41.
    * - R2
      - Resetting Y in each polarity kicks X by 41 fC with a
        polarity-dependent sign; the final code lands 0.64 code low.
@@ -162,3 +169,64 @@ simulated, gave four more cases. Each is given with what was done.
        larger of that gap and the seeded one.
      - Not built yet: model and agreement benches (pending, with this
        rule in the pending reason).
+
+3 Third review
+==============
+
+A third reading, of the drawn core's plan, the model, the agreement and the
+simulation time, gave five cases. Each is given with what was done; T2 and
+T4 come with the model and the datasheet and stand in ``signoff/pending``
+until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - Case
+     - Failing case
+     - Fix
+     - Covered by
+   * - T1
+     - A coupling row in femtofarads passed 0.3 fF from switch nets that
+       swing 1.98 V at ff, which puts 0.45 LSB on a floating upper plate.
+     - The core's row is the calibration coupling error in LSB: each
+       moving net's extracted capacitance into b6 to b10 (and, for the
+       termination and its switch nets, into X) times its swing, over
+       1.28 fC; at most 0.1 LSB; a VSS cell between the switches of the
+       two groups.
+     - calibration_coupling in ``signoff/padtrim_core.toml`` (0.0023 LSB),
+       with the measurement's tests in ``tests/test_measure_coupling.py``
+       (a one-capacitor netlist with its hand-computed figure, swings not
+       exchanged, a missing net fails); carry_dnl on the extracted core.
+   * - T2
+     - An agreement of carries predicted from weights measured in the same
+       run agrees by superposition, so a model without Cp,Y passes.
+     - Carries at forced trim codes 0 and 8; the nominal run also predicts
+       from block-bench unit values alone; a test with Cp,Y left out must
+       fail.
+     - Not built yet: the model and agreement benches (pending as
+       inl_model and model_agreement).
+   * - T3
+     - The run-time budgets did not add up, and CI's recorded time came
+       from a loaded machine.
+     - Budgets per run, measured alone; benches brought to them without
+       changing their codes or windows; the configurations run side by
+       side in CI.
+     - The CPU table and the CI time in the README, and the time that
+       ``.ci/run`` prints; ci_time in ``signoff/pending`` while CI is
+       over the 30-minute aim. signoff starts runs in the order of the
+       specification's rows, which a configuration cannot change.
+   * - T4
+     - A refresh holds every plate at VREFN for four cycles, so at code
+       2047 OUT falls 0.77 V for about 1 us.
+     - The refresh bench measures the excursion and its duration; the
+       interval follows from the leakage at ff and 85 C with a margin of
+       two.
+     - Not built yet: the refresh bench measures levels before and after
+       only (pending as refresh_excursion).
+   * - T5
+     - Kit standard cells bring pfet_01v8_hvt, which the specification
+       does not list.
+     - The switch row is drawn from the specification's devices only.
+     - LVS of the drawn core against ``circuit/padtrim_core.spice`` in
+       ``signoff/padtrim_core.toml`` (537 devices, 26 ports).
