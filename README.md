@@ -32,40 +32,63 @@ one comparator, one sequencer and one bus.
 
 ## 2 Results
 
-Every figure below is from the schematic netlists, since no block is drawn
-yet. They come from the whole sign-off run (`signoff run
-signoff/padtrim.toml`, as `.ci/run` calls it) on a clean clone on 2026-12-21;
-the nominal runs have no mismatch and the seeded ranges cover signoff's five
-fixed mismatch samples at each corner. Rows that are not met or not built are
-listed in `signoff/pending`.
+The figures below come from the whole sign-off run (`signoff run
+signoff/padtrim.toml`, as `.ci/run` calls it) on a clean clone on
+2026-12-22. The core is simulated from its drawn layout (capacitance
+extracted by signoff), and every other block from its schematic. Nominal runs
+have no mismatch, and the seeded ranges cover signoff's five fixed mismatch
+samples at each corner. Rows that are not met or not built yet are listed in
+`signoff/pending`.
+
+The rows marked "schematic, first cut" repeat the figures of the first cut's
+clean-clone run of 2026-12-21, in which the core was its schematic (bridge
+7.79 um, estimated wiring), so that the change from layout can be read.
 
 | Figure | tt | ss | ff | Limit | Bench |
 |---|---|---|---|---|---|
-| Carry DNL after trim, nominal, worst of six (LSB) | +0.26 | +0.16 | +0.39 | within +/-1 | channel |
-| Carry DNL after trim, five seeds (LSB) | +0.11 to +0.39 | +0.02 to +0.29 | -0.19 to +0.52 | within +/-1 | channel |
-| Endpoint INL at the measured codes, nominal (LSB) | -0.33 | -0.20 | -0.48 | within +/-2 | channel |
-| Calibration of channel 0 from RST_N, nominal (cycles) | 61.8 | 61.8 | 61.8 | at most 128 | channel |
-| Calibration, five seeds (cycles) | 61.8 | 61.8 to 67.8 | 61.8 | at most 128 | channel |
-| Final trim code, nominal and seeds | 8 | 8 | 7 or 8 | 1 to 14 | channel |
-| Span at OUT, nominal (V) | 0.768 | 0.771 | 0.764 | | channel |
-| LSB at OUT, nominal (uV) | 375.2 | 376.8 | 373.3 | | channel |
-| Full-scale settling into 5 pF, up / down (ns) | 360 / 270 | 370 / 330 | 320 / 220 | at most 1000 | step |
-| Buffer phase margin, 5 pF (deg) | 85.3 | 92.7 | 76.5 | at least 55 | loop |
-| Buffer input range for X (V) | 0.058 to 0.810 | 0.055 to 0.723 | 0.125 to 0.892 | 0.17 to 0.62 | loop |
-| Hold droop over 100 us (LSB) | | | 0.056 | below 1 | droop |
-| Power at 1 MS/s, logic as transistors (uW) | 106.7 | | | at most 400 | power |
+| Carry DNL after trim, nominal, worst of six (LSB) | +0.33 | +0.41 | -0.27 | within +/-1 | channel |
+| same, schematic, first cut | +0.26 | +0.16 | +0.39 | | channel |
+| Carry DNL after trim, five seeds (LSB) | -0.33 to +0.48 | -0.28 to +0.52 | -0.94 to +0.38 | within +/-1 | channel |
+| same, schematic, first cut | +0.11 to +0.39 | +0.02 to +0.29 | -0.19 to +0.52 | | channel |
+| Endpoint INL at the measured codes, nominal (LSB) | -0.29 | -0.38 | +0.22 | within +/-2 | channel |
+| same, schematic, first cut | -0.33 | -0.20 | -0.48 | | channel |
+| Calibration of channel 0 from RST_N, nominal (cycles) | 67.8 | 61.8 | 55.8 | at most 128 | channel |
+| Calibration, five seeds (cycles) | 61.8 to 67.8 | 55.8 to 61.8 | 55.8 to 67.8 | at most 128 | channel |
+| Final trim code, nominal | 8 | 8 | 7 | 1 to 14 | channel |
+| Final trim code, five seeds | 7 or 8 | 7 or 8 | 6 to 8 | 1 to 14 | channel |
+| Span at OUT, nominal (V) | 0.7836 | 0.7849 | 0.7821 | | channel |
+| LSB at OUT, nominal (uV) | 382.8 | 383.5 | 382.1 | | channel |
+| Full-scale settling into 5 pF, up / down (ns) | 360 / 260 | 380 / 320 | 300 / 200 | at most 1000 | step |
+| Buffer phase margin, 5 pF (deg) | 78.5 | 86.0 | 69.8 | at least 55 | loop |
+| Buffer input range for X (V) | 0.054 to 0.810 | 0.051 to 0.723 | 0.092 to 0.892 | 0.17 to 0.62 | loop |
+| Buffer input floor at ff, 85 C, 1.62 V (V) | | | 0.147 | at most 0.17 | loop |
+| Hold droop over 100 us (LSB) | | | 0.052 | below 1 | droop |
+| Power at 1 MS/s, logic as transistors (uW) | 107.5 | | | at most 400 | power |
 | Comparator noise at X, estimate from .noise (uV rms) | 32.2 | 26.0 | 43.1 | at most 48.8 | noise |
-| Output noise 10 Hz to 1 MHz, estimate from .noise (uV rms) | 140.8 | 136.8 | 149.4 | below 150 (stretch) | noise |
+| Output noise 10 Hz to 1 MHz, estimate from .noise (uV rms) | 126.5 | 122.7 | 134.9 | below 150 (stretch) | noise |
 
-The array's own figures come from its block bench (`core`), run at each
-corner while it was designed.
+Two figures need a word. At ss the nominal run ends calibration at trim code
+8, where the same run with ngspice's default matrix solver ends at 7 (carry
+DNL -0.09 LSB): one of its comparisons lies within the two solvers'
+difference of the comparator's threshold, so either code is what the search
+gives there. Seed 3 at ff ends at trim code 6 with all six carries between
+-0.65 and -0.94 LSB, the figure closest to its limit. At 0.44 LSB a code
+its carries put the balance near 7.6, so this seed's search stopped about one
+and a half codes low; why has not been traced yet.
+
+The array's own figures come from its block bench (`make sim-core
+CORNER=...`, nominal), run on 2026-12-22 on the extracted core and, with
+`--schematic`, on today's schematic (bridge 7.56 um, no wiring). The
+calibration coupling error comes from the core's own configuration (Section
+5).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Balance trim code | 7.50 | 7.69 | 7.23 |
-| Trim step (LSB) | 0.478 | 0.484 | 0.470 |
-| Worst bit-weight error without mismatch | -0.09% | -0.02% | -0.14% |
-| Leakage of X / Y at the hold (pA) | about 0 / 0 | about 0 / 0 | -0.53 / -2.67 |
+| Balance trim code, extracted core | 7.38 | 7.16 | 7.60 |
+| Balance trim code, schematic | 6.36 | 6.28 | 6.41 |
+| Balance trim code, schematic, first cut | 7.50 | 7.69 | 7.23 |
+| Trim step, extracted core (LSB) | 0.457 | 0.463 | 0.444 |
+| Calibration coupling error, extracted core (LSB) | 0.0023 | | |
 
 The model rows (INL over all codes, DNL at every code, agreement with the
 transistors) and the logic's flow rows are not built yet.
@@ -129,9 +152,10 @@ Charge leaks from the floating top plates. A refresh (REFRESH high for one
 cycle with ADDR) repeats the final reset and reloads the stored code in four
 cycles, without recalibration. At the budgeted X leakage of 6.5 pA the output
 moves 0.5 LSB in 100 us, so a channel must be refreshed at least every 200 us
-at 85 C to stay within 1 LSB. On the schematic the droop bench measures
-0.056 LSB in 100 us at ff, and a refresh of code 1500 at ff moves the output by 0.006 LSB
-(`make refresh-run`, kept in `runs/refresh_ff.txt`).
+at 85 C to stay within 1 LSB. With the extracted core the droop bench
+measures 0.052 LSB in 100 us at ff (clean-clone sign-off run of 2026-12-22).
+On the schematic core a refresh of code 1500 at ff moved the output by
+0.006 LSB (`make refresh-run`, kept in `runs/refresh_ff.txt`).
 
 ### 4.4 Test mode
 
@@ -143,9 +167,44 @@ the forced code and COMP_OUT shows each decision. Every change of a channel's
 trim code, and the end of a comparison run, goes through the final reset and a
 reload. A calibration interrupted by TEST restarts when TEST falls.
 
-## 5 Getting started
+## 5 Layout
 
-Two commands do everything on a fresh machine with the tools of Section 6:
+The core (array, switch row and top-plate resets) is drawn by coordinates in
+one Magic script, `layout/padtrim_core.tcl`, with the kit's device
+generators; `make layout` writes `build/layout/padtrim_core.gds` in about
+3 s, and `make layout-png` draws the picture below
+(`doc/padtrim_core_layout.png`, generated by `scripts/layout_png.py`).
+The buffer, comparator, bus switches and logic are not drawn yet, so their
+benches use their schematics.
+
+![Drawn core](doc/padtrim_core_layout.png)
+
+- Unit MIMs on one pitch. Bits 6 to 10 in common centroid about the upper
+  block's centre (left); bit 5, the lower bits, the termination and the
+  bridge as a second common-centroid group, with the trim plates beside it
+  (right), the trim column at the far right; a ring of grounded dummies around each group.
+- X and Y straps on met4; every unit has one identical top-plate tab, so
+  each bit sees the same wiring per unit. The calibration coupling row below
+  measures what the routes still couple into the floating upper plates.
+- The switch row below the array holds both resets, with a VSS cell between
+  the two groups' switches. Every device is one of the specification's
+  (nfet_01v8, pfet_01v8, pfet_01v8_lvt and the MIM); no kit standard cell is
+  used.
+- Every port and the inner nets b0 to b10, bt and tc0 to tc3 are labelled on
+  metal in the top cell.
+
+The core's own configuration, `signoff/padtrim_core.toml`, judges the
+layout: zero DRC errors in the kit's KLayout deck and in
+Magic's full rules, an LVS match of 537 devices and 26 ports against
+`circuit/padtrim_core.spice`, and the calibration coupling error of 0.0023 LSB
+(at most 0.1), in the clean-clone sign-off run of 2026-12-22. The core is
+201.4 um by 158.7 um, 0.032 mm2 (signoff's figure, 31,962 um2). A planted
+fault, `tests/faults/missing_top_plate_via.patch`, leaves the top plates of
+one upper column without their via to the X row, and LVS catches it.
+
+## 6 Getting started
+
+Two commands do everything on a fresh machine with the tools of Section 7:
 
     make sim-channel      # build the logic and run the channel at typical
     make test             # build and run the project's tests
@@ -153,23 +212,25 @@ Two commands do everything on a fresh machine with the tools of Section 6:
 `make sim-BENCH CORNER=ss` runs any other bench at one corner, and
 `make logic-bench` runs the logic's own bench.
 
-## 6 Tools
+## 7 Tools
 
 Required: ngspice 45 with the XSPICE code models and ivlng, yosys with
-read_slang, Icarus Verilog, Python 3 with pytest, GNU make, and the sky130A
-PDK under `$PDK_ROOT`. Sign-off is by `signoff`, which must be installed; it
-judges the benches against the specification's limits, and only a run whose
-last line reads `SIGNOFF PASS` is signed off.
+read_slang, Icarus Verilog, Magic, Netgen and KLayout with its Python module
+(for the drawn core's extraction, LVS, DRC and picture), Python 3 with pytest,
+GNU make, and the sky130A PDK under `$PDK_ROOT`. Sign-off is by `signoff`,
+which must be installed; it judges the benches and the drawn core against the
+specification's limits, and only a run whose last line reads `SIGNOFF PASS`
+is signed off.
 
 CI (`.ci/run`) installs what it needs, runs `make`, `make test`, prints
-`signoff/pending` and runs `signoff run` on every configuration in `signoff/`.
-On a clean clone with 8 cores it took 3954 s (66 minutes) on 2026-12-21,
-ending in SIGNOFF OPEN with every failing item on the pending list. That is
-over the 30-minute aim: the 18 channel runs (three corners, each nominal and
-five seeds) take about 20 minutes of CPU each, and the droop and power runs
-about 25. On a machine with two cores it would exceed CI's two hours.
+`signoff/pending` and runs `signoff run` on every configuration in `signoff/`,
+the two configurations side by side. On a clean clone with 8 cores it took
+808 s on 2026-12-22, ending in SIGNOFF OPEN for `signoff/padtrim.toml`, with
+every failing item on the pending list, and SIGNOFF PASS for
+`signoff/padtrim_core.toml`. The 3954 s recorded for the first cut came from
+a loaded machine; a clean clone of it took 1472 s.
 
-## 7 Verification
+## 8 Verification
 
 The logic runs in two views. The logic bench and its reset test run the RTL
 and the gate netlist in Icarus. In ngspice the power bench runs the gate
@@ -191,4 +252,44 @@ and kit devices in every bench.
 | logic | Self-checking bench of four slices, and reset tests of RTL and gates |
 | refresh | Trim forced from reset, code 1500 held, then refreshed (`make refresh-run`, recorded in `runs/`) |
 | late_ibias | Start-up with IBIAS 9 us after RST_N (`make late-ibias`, recorded in `runs/`) |
+| busswitch | On-resistance of the bus switch over the output range, and its off leakage |
 | core, comparator | Block benches used while designing, with no row of their own |
+| coupling | Calibration coupling error of the extracted core (core's configuration) |
+
+### 8.1 Simulation time
+
+CI runs both configurations side by side on 8 cores. signoff starts the runs
+of `signoff/padtrim.toml` in the order of the specification's rows, eight at
+a time, so the 18 channel runs go first and droop and power follow them; a
+configuration cannot change that order. The table gives the CPU time of one
+`signoff sim signoff/padtrim.toml BENCH --corner tt --samples 0`, run alone
+on the 8-core machine on 2026-12-22 (the command's user time, which also
+holds signoff's set-up and, in the second column, the core's extraction).
+"First cut" is the state of 2026-12-21 (commit 02a862b, schematic core);
+"now" is this state, with the extracted core. The budgets are those of the
+padtrim architecture, Section 5.1.
+
+| Bench | Runs in CI | First cut (CPU s) | Now (CPU s) | Budget (CPU min) | Change |
+|---|---|---|---|---|---|
+| channel | 18 | 369 | 205 | 4 | Newton at reltol 1e-5 with the step control of reltol 1e-4; KLU |
+| step | 3 | 323 | 178 | 3 | calibration at that step control, the steps at trtol 3; KLU |
+| droop | 1 | 495 | 232 | 10 | KLU |
+| power | 1 | 578 | 108 | 8 | reltol 1e-3 for a mean current; KLU |
+| loop | 4 | 6 | 8 | 1 | |
+| noise | 3 | 40 | 8 | 1 | steps of at most 0.5 ns in the comparator's timing run |
+
+Each change kept the codes, the level windows and the figures at tt: the
+channel's levels moved by at most 0.0003 LSB with KLU, and the step's
+settling times stayed at 360 and 260 ns. `.ci/run` on a clean clone took
+808 s on 2026-12-22 (the padtrim configuration's spec check 798 s, the
+core's configuration side by side with it).
+
+### 8.2 Range crossings
+
+`make crossings` runs each block's shortest bench (core, loop, noise,
+busswitch) once, outside CI, at seven crossings of process, supply,
+temperature and passives, and writes `runs/crossings.txt` (generated, and it
+says so). Every row holds at all seven on the extracted core. The one
+crossing where a block fell short, the buffer's input floor at ff, 85 C and
+1.62 V, was mended (Section 2; it is among the design failures) and is kept as
+the row input_floor_low_supply of the channel's configuration.
