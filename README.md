@@ -73,8 +73,11 @@ DNL -0.09 LSB): one of its comparisons lies within the two solvers'
 difference of the comparator's threshold, so either code is what the search
 gives there. Seed 3 at ff ends at trim code 6 with all six carries between
 -0.65 and -0.94 LSB, the figure closest to its limit. At 0.44 LSB a code
-its carries put the balance near 7.6, so this seed's search stopped about one
-and a half codes low; why has not been traced yet.
+its carries put the balance near 7.6. The same run, repeated with the
+comparator saved, shows polarity P turning at code 6 and polarity N at 7, so
+the comparisons place the balance between 5.5 and 6.5: in this seed the
+comparisons and the settled carries disagree by 0.5 to 0.9 LSB. What makes
+them disagree has not been traced yet.
 
 The array's own figures come from its block bench (`make sim-core
 CORNER=...`, nominal), run on 2026-12-22 on the extracted core and, with
