@@ -185,7 +185,8 @@ benches use their schematics.
 - Unit MIMs on one pitch. Bits 6 to 10 in common centroid about the upper
   block's centre (left); bit 5, the lower bits, the termination and the
   bridge as a second common-centroid group, with the trim plates beside it
-  (right), the trim column at the far right; a ring of grounded dummies around each group.
+  (right), the trim column at the far right; a ring of grounded dummies
+  around each group.
 - X and Y straps on met4; every unit has one identical top-plate tab, so
   each bit sees the same wiring per unit. The calibration coupling row below
   measures what the routes still couple into the floating upper plates.
@@ -231,7 +232,8 @@ the two configurations side by side. On a clean clone with 8 cores it took
 808 s on 2026-12-22, ending in SIGNOFF OPEN for `signoff/padtrim.toml`, with
 every failing item on the pending list, and SIGNOFF PASS for
 `signoff/padtrim_core.toml`. The 3954 s recorded for the first cut came from
-a loaded machine; a clean clone of it took 1472 s.
+a loaded machine; the padtrim architecture (Section 5.1) records 1472 s for a
+clean clone of it on an unloaded machine, which was not repeated here.
 
 ## 8 Verification
 
@@ -281,9 +283,11 @@ padtrim architecture, Section 5.1.
 | loop | 4 | 6 | 8 | 1 | |
 | noise | 3 | 40 | 8 | 1 | steps of at most 0.5 ns in the comparator's timing run |
 
-Each change kept the codes, the level windows and the figures at tt: the
-channel's levels moved by at most 0.0003 LSB with KLU, and the step's
-settling times stayed at 360 and 260 ns. `.ci/run` on a clean clone took
+No change moved a code or a level window. With KLU, which the benches set in
+their own decks since KLU breaks .noise, the channel's levels at tt moved by
+at most 0.0003 LSB, the step's settling times stayed at 360 and 260 ns, and
+the droop levels stayed the same to 1 uV; the power and noise changes were
+made earlier and not compared again here. `.ci/run` on a clean clone took
 808 s on 2026-12-22 (the padtrim configuration's spec check 798 s, the
 core's configuration side by side with it).
 
@@ -292,7 +296,8 @@ core's configuration side by side with it).
 `make crossings` runs each block's shortest bench (core, loop, noise,
 busswitch) once, outside CI, at seven crossings of process, supply,
 temperature and passives, and writes `runs/crossings.txt` (generated, and it
-says so). Every row holds at all seven on the extracted core. The one
+says so). Every row holds at all seven; the core bench ran on the extracted
+core, the others on their schematics. The one
 crossing where a block fell short, the buffer's input floor at ff, 85 C and
 1.62 V, was mended (Section 2; it is among the design failures) and is kept as
 the row input_floor_low_supply of the channel's configuration.
