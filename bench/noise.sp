@@ -19,13 +19,15 @@ padtrim noise: comparator input and buffer output noise, estimated from .noise
 *   sampled   .noise of the held node with the track switch on, integrated
 *             from 1 Hz to 100 GHz, which is the kT/C the hold capacitor keeps
 *   latch     first-stage density referred to BUS, with both ramp nodes held
-*             at the second stage's threshold and the tail held on, integrated
+*             at the second stage's threshold, the tail and the ramp
+*             cascodes held on and the clamp cascodes off, integrated
 *             from 1 kHz to 1/(2 T_int)
 *
 * T_int is measured on a third copy that makes one real comparison: from the
 * release of the ramp clear (release_b falling through VDD/2) to the first
-* latch output falling through VDD/2. The threshold is the mean of the two
-* ramp voltages at that instant. The two parts add as root-sum-square and are
+* latch output falling through VDD/2 or to the stop of the integration
+* (stop rising through VDD/2), whichever comes first. The threshold is the
+* mean of the two ramp voltages at that instant. The two parts add as root-sum-square and are
 * referred to X by the buffer gain of 2.
 *
 * BUS is driven through 5 kOhm, the bus switch and buffer output at their
@@ -62,6 +64,8 @@ VCMPLTIE  cmp_latch_tie   0               0.4
 LCMPLTIE  cmp_latch_tie   xlatch.hold     1meg
 
 VCMPLOFF  xlatch.tail_off 0               0
+VCMPLCAS  xlatch.cas_off  0               0
+VCMPLCLP  xlatch.clamp_off 0              {vdd}
 VCMPLRP   xlatch.ramp_inp 0               0.7
 VCMPLRH   xlatch.ramp_hold 0              0.7
 
@@ -100,7 +104,7 @@ CBUFL     buf_out         0               5p
 CBUFW     buf_out         0               40f
 
 .control
-save v(cmp_time_vdd) v(cmp_time_out) v(xtime.release_b) v(xtime.latch_p) v(xtime.latch_n) v(xtime.ramp_inp) v(xtime.ramp_hold)
+save v(cmp_time_vdd) v(cmp_time_out) v(xtime.release_b) v(xtime.latch_p) v(xtime.latch_n) v(xtime.stop) v(xtime.ramp_inp) v(xtime.ramp_hold)
 
 * Steps of at most 0.5 ns give T_int within 0.01 ns of 0.1 ns steps, and the
 * same figures, in a quarter of the time
@@ -110,21 +114,28 @@ tran 0.1n 2.8u 0 0.5n
 let cmp_half     = v(cmp_time_vdd)[length(cmp_time_vdd) - 1] / 2
 let cmp_t_start  = -1
 let cmp_t_n      = -1
+let cmp_t_stop   = -1
 let cmp_p_low    = -1
 let cmp_decision = -1
 let cmp_ramp_p   = -1
 let cmp_ramp_h   = -1
 meas tran cmp_t_start  when v(xtime.release_b)=$&cmp_half fall=1 td=2.4u
 meas tran cmp_t_n      when v(xtime.latch_n)=$&cmp_half   fall=1 td=2.4u
+meas tran cmp_t_stop   when v(xtime.stop)=$&cmp_half      rise=1 td=2.4u
+let cmp_t_end = cmp_t_n
+if (cmp_t_stop gt 0) and (cmp_t_stop lt cmp_t_n)
+  let cmp_t_end = cmp_t_stop
+end
 meas tran cmp_p_low    min  v(xtime.latch_p) from=2.5u to=2.7u
 meas tran cmp_decision find v(cmp_time_out) at=2.7u
-meas tran cmp_ramp_p   find v(xtime.ramp_inp)  at=$&cmp_t_n
-meas tran cmp_ramp_h   find v(xtime.ramp_hold) at=$&cmp_t_n
+meas tran cmp_ramp_p   find v(xtime.ramp_inp)  at=$&cmp_t_end
+meas tran cmp_ramp_h   find v(xtime.ramp_hold) at=$&cmp_t_end
 
 * INP sits 1 mV above the held value, so latch_n must fall and OUT rise
-let cmp_ok = (cmp_t_start gt 0) and (cmp_t_n gt cmp_t_start) and (cmp_p_low gt cmp_half)
+let cmp_ok = (cmp_t_start gt 0) and (cmp_t_n gt cmp_t_start) and (cmp_t_stop gt cmp_t_start)
+let cmp_ok = cmp_ok and (cmp_p_low gt cmp_half)
 let cmp_ok = cmp_ok and (cmp_decision gt cmp_half) and (cmp_ramp_p gt 0) and (cmp_ramp_h gt 0)
-let cmp_t_int = cmp_t_n - cmp_t_start
+let cmp_t_int = cmp_t_end - cmp_t_start
 let cmp_vth   = (cmp_ramp_p + cmp_ramp_h) / 2
 let cmp_f_high = 1 / (2 * cmp_t_int)
 set cmp_ok     = $&cmp_ok

@@ -36,32 +36,53 @@ XRELN   release     release_b   VSS     VSS  sky130_fd_pr__nfet_01v8      w=1   
 XRELP   release     release_b   VDD     VDD  sky130_fd_pr__pfet_01v8      w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
 
 * ----------------------------------------------------------------------------
-* Tail control
+* First-stage control
 * ----------------------------------------------------------------------------
 
 * The first stage also runs while TRACK is high, so the hold capacitor
 * samples BUS with the input pair's channel charge in place. The same charge
 * returns at the strobe and leaves no step on the held node.
 
-* pending = nor(sense_p, sense_n), high until the latch has decided
-XPNDP1  pend_mid    sense_p     VDD     VDD  sky130_fd_pr__pfet_01v8      w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
-XPNDP2  pending     sense_n     pend_mid VDD sky130_fd_pr__pfet_01v8      w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
-XPNDN1  pending     sense_p     VSS     VSS  sky130_fd_pr__nfet_01v8      w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58
-XPNDN2  pending     sense_n     VSS     VSS  sky130_fd_pr__nfet_01v8      w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58
+* The integration stops at a fixed ramp level, not at the decision. Once a
+* ramp reaches the pair's drains the pair leaves saturation, the tail rises
+* towards VDD and its channel lifts the floating hold node by 0.1 V or more,
+* which the next track does not remove. When the first stage ran until the
+* latch had decided, a slow decision did exactly that. After the stop the
+* ramps are frozen for the latch and clamp cascodes keep the pair at its
+* tracking point, so the held node never sees the decision. A delay cannot
+* set the level, since the ramps rise three times as fast at ff as at ss.
 
-* run_b = nand(strobe_buf, pending), stops the first stage once decided
-XRUNP1  run_b       strobe_buf  VDD     VDD  sky130_fd_pr__pfet_01v8      w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
-XRUNP2  run_b       pending     VDD     VDD  sky130_fd_pr__pfet_01v8      w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
-XRUNN1  run_b       strobe_buf  run_mid VSS  sky130_fd_pr__nfet_01v8      w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
-XRUNN2  run_mid     pending     VSS     VSS  sky130_fd_pr__nfet_01v8      w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
+* stop detector, precharged until release and tripped by either ramp, which
+* freezes the ramps between 0.65 V and 0.7 V at every corner
+XDETPC  det         release     VDD     VDD  sky130_fd_pr__pfet_01v8      w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42
+XDETP   det         ramp_inp    VSS     VSS  sky130_fd_pr__nfet_01v8      w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58
+XDETH   det         ramp_hold   VSS     VSS  sky130_fd_pr__nfet_01v8      w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58
+XSTOPN  stop        det         VSS     VSS  sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42
+XSTOPP  stop        det         VDD     VDD  sky130_fd_pr__pfet_01v8      w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26  ps=2.26
 
-* tail_on = nand(run_b, track_b), tail_off drives the tail gate
-XTONP1  tail_on     run_b       VDD     VDD  sky130_fd_pr__pfet_01v8      w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
-XTONP2  tail_on     track_b     VDD     VDD  sky130_fd_pr__pfet_01v8      w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
-XTONN1  tail_on     run_b       ton_mid VSS  sky130_fd_pr__nfet_01v8      w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
-XTONN2  ton_mid     track_b     VSS     VSS  sky130_fd_pr__nfet_01v8      w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
-XTOFFN  tail_off    tail_on     VSS     VSS  sky130_fd_pr__nfet_01v8      w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
-XTOFFP  tail_off    tail_on     VDD     VDD  sky130_fd_pr__pfet_01v8      w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
+* tail_off = nor(track_buf, strobe_buf), the tail runs in both
+XTOFP1  toff_mid    track_buf   VDD     VDD  sky130_fd_pr__pfet_01v8      w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
+XTOFP2  tail_off    strobe_buf  toff_mid VDD sky130_fd_pr__pfet_01v8      w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
+XTOFN1  tail_off    track_buf   VSS     VSS  sky130_fd_pr__nfet_01v8      w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58
+XTOFN2  tail_off    strobe_buf  VSS     VSS  sky130_fd_pr__nfet_01v8      w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58
+
+* cas_on = track or (strobe and not stop): the pair feeds the ramps
+XINTP1  int_b       strobe_buf  VDD     VDD  sky130_fd_pr__pfet_01v8      w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
+XINTP2  int_b       det         VDD     VDD  sky130_fd_pr__pfet_01v8      w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
+XINTN1  int_b       strobe_buf  int_mid VSS  sky130_fd_pr__nfet_01v8      w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
+XINTN2  int_mid     det         VSS     VSS  sky130_fd_pr__nfet_01v8      w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
+XCONP1  cas_on      track_b     VDD     VDD  sky130_fd_pr__pfet_01v8      w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
+XCONP2  cas_on      int_b       VDD     VDD  sky130_fd_pr__pfet_01v8      w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
+XCONN1  cas_on      track_b     con_mid VSS  sky130_fd_pr__nfet_01v8      w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
+XCONN2  con_mid     int_b       VSS     VSS  sky130_fd_pr__nfet_01v8      w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
+XCOFFN  cas_off     cas_on      VSS     VSS  sky130_fd_pr__nfet_01v8      w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
+XCOFFP  cas_off     cas_on      VDD     VDD  sky130_fd_pr__pfet_01v8      w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
+
+* clamp_off = nand(strobe_buf, stop): after the stop the pair feeds VSS
+XCLMP1  clamp_off   strobe_buf  VDD     VDD  sky130_fd_pr__pfet_01v8      w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
+XCLMP2  clamp_off   stop        VDD     VDD  sky130_fd_pr__pfet_01v8      w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
+XCLMN1  clamp_off   strobe_buf  clm_mid VSS  sky130_fd_pr__nfet_01v8      w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
+XCLMN2  clm_mid     stop        VSS     VSS  sky130_fd_pr__nfet_01v8      w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
 
 * ----------------------------------------------------------------------------
 * Track switch and hold capacitor
@@ -87,8 +108,12 @@ XINH    drain_hold  hold        tail    VDD  sky130_fd_pr__pfet_01v8_lvt  w=160 
 * with the tail so the tail node does not sag while BUS is held. The pair
 * then starts each strobe from nearly its tracking state, which keeps the
 * kick into INP small and the offset below 0.1 mV at every corner.
-XCASP   ramp_inp    tail_off    drain_inp  VDD  sky130_fd_pr__pfet_01v8_lvt  w=30   l=1    ad=8.7   as=8.7   pd=60.6  ps=60.6
-XCASH   ramp_hold   tail_off    drain_hold VDD  sky130_fd_pr__pfet_01v8_lvt  w=30   l=1    ad=8.7   as=8.7   pd=60.6  ps=60.6
+XCASP   ramp_inp    cas_off     drain_inp  VDD  sky130_fd_pr__pfet_01v8_lvt  w=30   l=1    ad=8.7   as=8.7   pd=60.6  ps=60.6
+XCASH   ramp_hold   cas_off     drain_hold VDD  sky130_fd_pr__pfet_01v8_lvt  w=30   l=1    ad=8.7   as=8.7   pd=60.6  ps=60.6
+* Clamp cascodes, the same devices into VSS, hold the drains at their
+* tracking level after the stop while the latch resolves on frozen ramps
+XCLPP   VSS         clamp_off   drain_inp  VDD  sky130_fd_pr__pfet_01v8_lvt  w=30   l=1    ad=8.7   as=8.7   pd=60.6  ps=60.6
+XCLPH   VSS         clamp_off   drain_hold VDD  sky130_fd_pr__pfet_01v8_lvt  w=30   l=1    ad=8.7   as=8.7   pd=60.6  ps=60.6
 * clear sinks the tail current while tracking
 XCLRP   ramp_inp    release_b   VSS     VSS  sky130_fd_pr__nfet_01v8      w=4    l=0.5  ad=1.16  as=1.16  pd=8.58  ps=8.58
 XCLRH   ramp_hold   release_b   VSS     VSS  sky130_fd_pr__nfet_01v8      w=4    l=0.5  ad=1.16  as=1.16  pd=8.58  ps=8.58
