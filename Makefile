@@ -18,7 +18,7 @@ BENCHES    := channel step loop droop power noise memory core comparator
 
 export TMPDIR := /tmp
 
-.PHONY: all logic layout layout-png crossings logic-bench test signoff $(addprefix sim-,$(BENCHES)) late-ibias refresh-run clean
+.PHONY: all logic layout layout-png crossings logic-bench test signoff $(addprefix sim-,$(BENCHES)) late-ibias refresh-run memory-seeds clean
 
 all: logic layout
 
@@ -119,6 +119,15 @@ refresh-run: logic layout
 	echo "# written by make refresh-run: schematic netlists, ff, no mismatch" > runs/refresh_ff.txt
 	signoff sim $(CONFIG) refresh --corner ff --samples 0 --out $(BUILD)/signoff/refresh \
 	    | tee -a runs/refresh_ff.txt
+
+# Recorded runs: the memory bench with ten mismatch samples a corner, kept in runs/
+memory-seeds:
+	@mkdir -p runs
+	echo "# written by make memory-seeds: schematic netlists, nominal and ten mismatch samples a corner" > runs/memory_seeds.txt
+	for corner in tt ss ff; do \
+	    signoff sim $(CONFIG) memory --corner $$corner --samples 10 --out $(BUILD)/signoff/memory_seeds_$$corner \
+	        | tee -a runs/memory_seeds.txt; \
+	done
 
 # Recorded runs: each block's shortest bench at the range crossings, kept in runs/
 crossings: logic layout

@@ -230,3 +230,87 @@ until then.
      - The switch row is drawn from the specification's devices only.
      - LVS of the drawn core against ``circuit/padtrim_core.spice`` in
        ``signoff/padtrim_core.toml`` (537 devices, 26 ports).
+
+4 Review of the drawn core and of the revised plan
+==================================================
+
+The channel on the extracted core was run at ff with more mismatch samples
+than the configuration's five, and one sample's calibration was rerun with
+the comparator's nodes saved (C1). A further reading of the plan with C1,
+the model, the agreement and the simulation time gave C2 to C6. Each is
+given with what was done.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - Case
+     - Failing case
+     - Fix
+     - Covered by
+   * - C1
+     - At ff a slow decision let the first stage run until the ramps
+       reached the pair's drains; the tail rose and lifted the hold node by
+       over 0.3 V, the next track left BUS 7.8 mV off, and sample 3 ended
+       calibration at trim code 6 for a balance near 7.5.
+     - The integration stops at a ramp level set by a detector on both
+       ramps, whatever the decision; clamp cascodes then hold the pair at
+       its tracking point while the latch resolves on frozen ramps. The
+       event timing and 6 cycles a code are unchanged.
+     - comparator_memory on the memory bench at every corner (0.0007,
+       0.0009 and 0.0004 mV at tt, ss and ff), with the planted fault
+       ``tests/faults/comparator_no_stop.patch``; carry_dnl and trim_code
+       at every corner and seed of the channel's configuration.
+   * - C2
+     - The comparator bench drives BUS through 5 kOhm, which restores the
+       hold node in 14 ns and cannot show C1; a held-value error against a
+       known step also carries the track switch's own injection.
+     - The memory bench drives BUS through padtrim_buffer with its
+       divider, IBIAS and 5 pF, its bus switch, the test switch and three
+       off switches, with X reset and stepped through a unit capacitor in
+       the channel's event timing. The figure is the difference of the
+       held values at the next track's opening after decisions 0.1 mV
+       above and below the bisected trip point.
+     - The memory bench. The first-cut comparator fails the row through
+       its decisions at the channel's step control (the same decision
+       either side of the trip point at tt, and at ff once the trip point
+       is taken at that control); its held-value figure stayed below
+       0.002 mV at the default step control. Recorded in the design
+       failures.
+   * - C3
+     - A longer track or a hold return through BUS cannot settle C1's
+       49 ns recovery within 7 cycles a code, and 8 cycles a code breaks
+       the 128-cycle row.
+     - The excursion is prevented instead: fixed ramp-level stop and
+       clamp. A delay was not used because the ramps rise three times as
+       fast at ff as at ss. No preamplifier, so the noise budget is kept.
+     - comparator_memory; comparator_noise (42.9 uV at ff on the noise
+       bench, with the integration time taken to the stop);
+       calibration_cycles and the logic bench, unchanged at 6 cycles a
+       code.
+   * - C4
+     - The budgets added to 192 CPU minutes alone and the flow rows came
+       late in the order of the rows.
+     - The locked rows are reordered so that the flow, droop and power
+       start first; the memory bench is budgeted from a whole CI run,
+       counting its fault runs.
+     - The CI time printed by ``.ci/run`` and the CPU table in the
+       README, from the clean-clone run named there.
+   * - C5
+     - Forced-code agreement cannot see a fault of the search, such as
+       the code-6 result of C1.
+     - In the nominal agreement run at each corner the channel also
+       calibrates and the model runs its search; the figure is the larger
+       of the forced-code carry gap and the difference of the final codes
+       times the trim step.
+     - Not built yet: model_agreement stands in ``signoff/pending`` with
+       this rule.
+   * - C6
+     - Tester windows from the model alone leave out buffer offset,
+       output noise and droop, and rejecting parts on disagreeing COMP_OUT
+       repeats rejects good parts.
+     - ATEST windows on differences of back-to-back readings with a
+       stated averaging and hold time; COMP_OUT judged by the majority of
+       an odd number of repeats; final code within one code of the model.
+     - Not built yet: tester_atest_windows stands in ``signoff/pending``
+       with these rules.

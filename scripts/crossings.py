@@ -30,6 +30,7 @@ BENCHES = [
     ("core",      "padtrim_core"),
     ("loop",      "padtrim_buffer"),
     ("noise",     "padtrim_comparator and padtrim_buffer"),
+    ("memory",    "padtrim_comparator behind padtrim_buffer and padtrim_busswitch"),
     ("busswitch", "padtrim_busswitch"),
 ]
 

@@ -141,6 +141,16 @@ Code 0 is a self-test where both polarities must vote, otherwise the search
 restarts, at most three times, and then CAL_FAIL rises. A final code of 0 or 15
 also raises CAL_FAIL.
 
+Each comparison starts from the same comparator state whatever the last
+decision was. The first stage integrates onto two ramp capacitors until
+either ramp reaches a fixed level, between 0.65 V and 0.7 V at every corner,
+and not until the latch has decided. The ramps are then frozen for the
+latch, and clamp cascodes hold the input pair at its tracking point, so the
+hold node never sees how fast or which way the latch resolved. The memory
+bench measures what is left: the held value at the next track's opening
+after decisions 0.1 mV above and below the trip point differs by at most
+0.0009 mV at the three corners (row comparator_memory, at most 0.1 mV).
+
 | Time in a polarity | Event |
 |---|---|
 | cycle 0 rise | Decision of the last comparison taken; X reset closes; before polarity P the trim code steps |
@@ -254,6 +264,7 @@ and kit devices in every bench.
 | droop | Trim forced from reset, endpoints, then a code of 2000 held 100 us |
 | power | Full-scale writes at 1 MS/s with the logic as transistors |
 | noise | Comparator and buffer noise from .noise |
+| memory | Comparator behind the buffer, bus switch and switch loads as in calibration; trip point by bisection, then the held value after decisions 0.1 mV either side of it |
 | logic | Self-checking bench of four slices, and reset tests of RTL and gates |
 | refresh | Trim forced from reset, code 1500 held, then refreshed (`make refresh-run`, recorded in `runs/`) |
 | late_ibias | Start-up with IBIAS 9 us after RST_N (`make late-ibias`, recorded in `runs/`) |
