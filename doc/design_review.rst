@@ -258,9 +258,10 @@ given with what was done.
        its tracking point while the latch resolves on frozen ramps. The
        event timing and 6 cycles a code are unchanged.
      - comparator_memory on the memory bench at every corner (0.0007,
-       0.0009 and 0.0004 mV at tt, ss and ff), with the planted fault
-       ``tests/faults/comparator_no_stop.patch``; carry_dnl and trim_code
-       at every corner and seed of the channel's configuration.
+       0.0009 and 0.0004 mV at tt, ss and ff) and comparator_resolution
+       beside it, which the planted fault
+       ``tests/faults/comparator_no_stop.patch`` fails; carry_dnl and
+       trim_code at every corner and seed of the channel's configuration.
    * - C2
      - The comparator bench drives BUS through 5 kOhm, which restores the
        hold node in 14 ns and cannot show C1; a held-value error against a
@@ -271,12 +272,13 @@ given with what was done.
        the channel's event timing. The figure is the difference of the
        held values at the next track's opening after decisions 0.1 mV
        above and below the bisected trip point.
-     - The memory bench. The first-cut comparator fails the row through
-       its decisions at the channel's step control (the same decision
-       either side of the trip point at tt, and at ff once the trip point
-       is taken at that control); its held-value figure stayed below
-       0.002 mV at the default step control. Recorded in the design
-       failures.
+     - The memory bench. The first-cut comparator missed 2 of the 4
+       decisions either side of its trip point at tt and 1 at ff, which
+       fails comparator_resolution and leaves comparator_memory without a
+       value there; where it decided both ways its held values differed
+       by under 0.002 mV. signoff counts a row without a value as an error
+       and not as a caught fault, so the planted fault is aimed at
+       comparator_resolution. Recorded in the design failures.
    * - C3
      - A longer track or a hold return through BUS cannot settle C1's
        49 ns recovery within 7 cycles a code, and 8 cycles a code breaks

@@ -193,12 +193,12 @@ the block, what was seen, its cause and the fix now in the design.
      - At ff, mismatch sample 3 of the channel configuration ended
        calibration at trim code 6, carries -0.65 to -0.94 LSB, for a
        balance near 7.5, and the same deck with a longer save list ended
-       at code 8. In the memory bench at the channel's step control
-       (reltol 1e-5, trtol 70) the first cut made the same decision 0.1 mV
-       above and 0.1 mV below its trip point at tt. At reltol 1e-4 it did
-       so in 9 of 30 mismatch samples, and in ff sample 19 a slow decision
-       lifted the hold node from 386 mV to 506 mV and left 0.9 mV on it at
-       the next track's opening.
+       at code 8. On the memory bench the first cut missed 2 of its 4
+       decisions 0.1 mV either side of its trip point at tt and 1 at ff,
+       so it has no memory figure there. At reltol 1e-4 it gave the same
+       decision either side in 9 of 30 mismatch samples, and in ff sample
+       19 a slow decision lifted the hold node from 386 mV to 506 mV and
+       left 0.9 mV on it at the next track's opening.
      - The first stage ran until the latch had decided. At ff the ramps
        reach the pair's drains about when the latch decides, so a late
        decision let the pair leave saturation, the tail rise towards VDD
@@ -207,13 +207,12 @@ the block, what was seen, its cause and the fix now in the design.
        decisions near the trip point followed the step sequence.
      - The integration stops at a ramp level set by a detector on both
        ramps, and clamp cascodes then hold the pair at its tracking point
-       while the latch resolves on frozen ramps. The comparator_memory row
-       reads 0.0007, 0.0009 and 0.0004 mV at tt, ss and ff (memory bench,
-       schematic). With every decision at the default step control, as an
-       earlier version of the bench made them, the first cut also met the
-       row (at most 0.0016 mV nominal and 0.0021 mV over ten samples a
-       corner), so the row fails it through its decisions at the channel's
-       step control, not through its figure.
+       while the latch resolves on frozen ramps. No decision is missed at
+       the three corners, and comparator_memory reads 0.0007, 0.0009 and
+       0.0004 mV at tt, ss and ff (memory bench, schematic). Where the
+       first cut made opposite decisions its held values also differed by
+       under 0.002 mV, so the memory figure alone does not show C1 on this
+       bench; the row comparator_resolution does.
    * - memory bench
      - The bench's trtol, set in its control section, left the time
        points unchanged.

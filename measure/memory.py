@@ -10,37 +10,43 @@ TEST_STEP_MV = 0.1
 STEP_TOLERANCE_MV = 0.05
 BRACKET_LIMIT_MV = 0.05
 
+# Decisions 0.1 mV above and below the trip point, at the channel's step
+# control and at the default one
+DECISIONS = (
+    ("above_decision_channel_v", True),
+    ("below_decision_channel_v", False),
+    ("above_decision_v", True),
+    ("below_decision_v", False),
+)
+
 
 def figures(values):
     vdd, bracket = need(values, "vdd_v", "bracket_mv")
-    above = side(values, "above")
-    below = side(values, "below")
-
     if vdd <= 0:
         raise MeasureError(f"supply of {vdd} V")
     if not 0 < bracket <= BRACKET_LIMIT_MV:
         raise MeasureError(f"trip point bracket of {bracket} mV")
 
-    # OUT is high when BUS ends above the held value, at both step controls
-    channel = need(values, "above_decision_channel_v", "below_decision_channel_v")
-    for control, (high, low) in (("channel", channel), ("default", (above["decision"], below["decision"]))):
-        if high < vdd / 2 or low > vdd / 2:
-            raise MeasureError(
-                f"decisions {high:.3g} V above and {low:.3g} V below the trip point "
-                f"at the {control} step control do not follow the input")
+    # OUT is high when BUS ends above the held value
+    missed = 0
+    for name, high in DECISIONS:
+        (level,) = need(values, name)
+        if (level > vdd / 2) != high:
+            missed += 1
+    lines = [("missed_decisions", missed)]
 
-    # The two steps must straddle the trip point by the test step each way
+    # The two held values are compared only after opposite decisions
+    above = side(values, "above")
+    below = side(values, "below")
     spread = above["step_mv"] - below["step_mv"]
     if abs(spread - 2 * TEST_STEP_MV) > STEP_TOLERANCE_MV:
         raise MeasureError(
             f"steps of {above['step_mv']:.4g} mV and {below['step_mv']:.4g} mV "
             f"are not {2 * TEST_STEP_MV} mV apart")
-
-    memory_mv = (above["held"] - below["held"]) * 1e3
-    return [
-        ("memory_signed_mv", memory_mv),
-        ("memory_mv", abs(memory_mv)),
-    ]
+    if above["decision"] > vdd / 2 > below["decision"]:
+        memory_mv = (above["held"] - below["held"]) * 1e3
+        lines += [("memory_signed_mv", memory_mv), ("memory_mv", abs(memory_mv))]
+    return lines
 
 
 def side(values, name):
@@ -50,7 +56,14 @@ def side(values, name):
 
 
 def main():
-    return run_post("memory", lambda: figures(run_values()))
+    def compute():
+        lines = figures(run_values())
+        if "memory_mv" not in dict(lines):
+            print("memory: the decisions either side of the trip point were not opposite, "
+                  "so no memory figure", file=sys.stderr)
+        return lines
+
+    return run_post("memory", compute)
 
 
 if __name__ == "__main__":

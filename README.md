@@ -34,50 +34,50 @@ one comparator, one sequencer and one bus.
 
 The figures below come from the whole sign-off run (`signoff run
 signoff/padtrim.toml`, as `.ci/run` calls it) on a clean clone on
-2026-12-22. The core is simulated from its drawn layout (capacitance
+2026-12-23. The core is simulated from its drawn layout (capacitance
 extracted by signoff), and every other block from its schematic. Nominal runs
 have no mismatch, and the seeded ranges cover signoff's five fixed mismatch
 samples at each corner. Rows that are not met or not built yet are listed in
 `signoff/pending`.
 
-The rows marked "schematic, first cut" repeat the figures of the first cut's
-clean-clone run of 2026-12-21, in which the core was its schematic (bridge
-7.79 um, estimated wiring), so that the change from layout can be read.
+The rows marked "first-cut comparator" repeat the clean-clone run of
+2026-12-22 on the same extracted core, before the comparator's first stage
+was stopped at a ramp level (Section 4.2), so that the change can be read.
 
 | Figure | tt | ss | ff | Limit | Bench |
 |---|---|---|---|---|---|
-| Carry DNL after trim, nominal, worst of six (LSB) | +0.33 | +0.41 | -0.27 | within +/-1 | channel |
-| same, schematic, first cut | +0.26 | +0.16 | +0.39 | | channel |
-| Carry DNL after trim, five seeds (LSB) | -0.33 to +0.48 | -0.28 to +0.52 | -0.94 to +0.38 | within +/-1 | channel |
-| same, schematic, first cut | +0.11 to +0.39 | +0.02 to +0.29 | -0.19 to +0.52 | | channel |
-| Endpoint INL at the measured codes, nominal (LSB) | -0.29 | -0.38 | +0.22 | within +/-2 | channel |
-| same, schematic, first cut | -0.33 | -0.20 | -0.48 | | channel |
-| Calibration of channel 0 from RST_N, nominal (cycles) | 67.8 | 61.8 | 55.8 | at most 128 | channel |
-| Calibration, five seeds (cycles) | 61.8 to 67.8 | 55.8 to 61.8 | 55.8 to 67.8 | at most 128 | channel |
-| Final trim code, nominal | 8 | 8 | 7 | 1 to 14 | channel |
-| Final trim code, five seeds | 7 or 8 | 7 or 8 | 6 to 8 | 1 to 14 | channel |
-| Span at OUT, nominal (V) | 0.7836 | 0.7849 | 0.7821 | | channel |
-| LSB at OUT, nominal (uV) | 382.8 | 383.5 | 382.1 | | channel |
+| Carry DNL after trim, nominal, worst of six (LSB) | +0.33 | -0.09 | +0.23 | within +/-1 | channel |
+| same, first-cut comparator | +0.33 | +0.41 | -0.27 | | channel |
+| Carry DNL after trim, five seeds (LSB) | -0.29 to +0.43 | -0.34 to +0.47 | -0.08 to +0.38 | within +/-1 | channel |
+| same, first-cut comparator | -0.33 to +0.48 | -0.28 to +0.52 | -0.94 to +0.38 | | channel |
+| Endpoint INL at the measured codes, nominal (LSB) | -0.29 | +0.12 | -0.20 | within +/-2 | channel |
+| Calibration of channel 0 from RST_N, nominal (cycles) | 61.8 | 61.8 | 61.8 | at most 128 | channel |
+| Calibration, five seeds (cycles) | 61.8 to 67.8 | 61.8 to 67.8 | 61.8 to 73.8 | at most 128 | channel |
+| Final trim code, nominal | 8 | 7 | 8 | 1 to 14 | channel |
+| Final trim code, five seeds | 7 or 8 | 7 or 8 | 8 | 1 to 14 | channel |
+| same, first-cut comparator | 7 or 8 | 7 or 8 | 6 to 8 | | channel |
+| Span at OUT, nominal (V) | 0.7836 | 0.7851 | 0.7819 | | channel |
+| LSB at OUT, nominal (uV) | 382.8 | 383.5 | 382.0 | | channel |
 | Full-scale settling into 5 pF, up / down (ns) | 360 / 260 | 380 / 320 | 300 / 200 | at most 1000 | step |
 | Buffer phase margin, 5 pF (deg) | 78.5 | 86.0 | 69.8 | at least 55 | loop |
 | Buffer input range for X (V) | 0.054 to 0.810 | 0.051 to 0.723 | 0.092 to 0.892 | 0.17 to 0.62 | loop |
 | Buffer input floor at ff, 85 C, 1.62 V (V) | | | 0.147 | at most 0.17 | loop |
 | Hold droop over 100 us (LSB) | | | 0.052 | below 1 | droop |
 | Power at 1 MS/s, logic as transistors (uW) | 107.5 | | | at most 400 | power |
-| Comparator noise at X, estimate from .noise (uV rms) | 32.2 | 26.0 | 43.1 | at most 48.8 | noise |
+| Comparator noise at X, estimate from .noise (uV rms) | 32.2 | 26.0 | 42.9 | at most 48.8 | noise |
+| Comparator memory, held value after decisions 0.1 mV either side of the trip point (mV) | 0.0007 | 0.0009 | 0.0004 | at most 0.1 | memory |
+| Decisions 0.1 mV either side of the trip point that missed, of four | 0 | 0 | 0 | 0 | memory |
 | Output noise 10 Hz to 1 MHz, estimate from .noise (uV rms) | 126.5 | 122.7 | 134.9 | below 150 (stretch) | noise |
 
-Two figures need a word. At ss the nominal run ends calibration at trim code
-8, where the same run with ngspice's default matrix solver ends at 7 (carry
-DNL -0.09 LSB): one of its comparisons lies within the two solvers'
+Every seeded run ends calibration within one code of the core's balance
+code and every carry lies within +/-0.47 LSB. With the first-cut comparator,
+seed 3 at ff ended at trim code 6 with carries down to -0.94 LSB, because a
+slow decision lifted the comparator's hold node and spoilt the comparison
+after it (design review C1, and the design failures). The ss nominal run now
+ends at trim code 7, which the first-cut run reached only with ngspice's
+default matrix solver: one of its comparisons lies within the solvers'
 difference of the comparator's threshold, so either code is what the search
-gives there. Seed 3 at ff ends at trim code 6 with all six carries between
--0.65 and -0.94 LSB, the figure closest to its limit. At 0.44 LSB a code
-its carries put the balance near 7.6. The same run, repeated with the
-comparator saved, shows polarity P turning at code 6 and polarity N at 7, so
-the comparisons place the balance between 5.5 and 6.5: in this seed the
-comparisons and the settled carries disagree by 0.5 to 0.9 LSB. What makes
-them disagree has not been traced yet.
+gives there.
 
 The array's own figures come from its block bench (`make sim-core
 CORNER=...`, nominal), run on 2026-12-22 on the extracted core and, with
@@ -149,7 +149,10 @@ latch, and clamp cascodes hold the input pair at its tracking point, so the
 hold node never sees how fast or which way the latch resolved. The memory
 bench measures what is left: the held value at the next track's opening
 after decisions 0.1 mV above and below the trip point differs by at most
-0.0009 mV at the three corners (row comparator_memory, at most 0.1 mV).
+0.0009 mV at the three corners (row comparator_memory, at most 0.1 mV, in
+the clean-clone sign-off run of 2026-12-23, schematic), and at most
+0.0021 mV over ten mismatch samples a corner (`make memory-seeds`, kept in
+`runs/memory_seeds.txt`).
 
 | Time in a polarity | Event |
 |---|---|
@@ -238,12 +241,13 @@ is signed off.
 
 CI (`.ci/run`) installs what it needs, runs `make`, `make test`, prints
 `signoff/pending` and runs `signoff run` on every configuration in `signoff/`,
-the two configurations side by side. On a clean clone with 8 cores it took
-808 s on 2026-12-22, ending in SIGNOFF OPEN for `signoff/padtrim.toml`, with
-every failing item on the pending list, and SIGNOFF PASS for
-`signoff/padtrim_core.toml`. The 3954 s recorded for the first cut came from
-a loaded machine; the padtrim architecture (Section 5.1) records 1472 s for a
-clean clone of it on an unloaded machine, which was not repeated here.
+the two configurations side by side. On a clean clone with 8 cores and an
+empty HOME it took CI_TIME s on 2026-12-23 (the time that `.ci/run` prints),
+ending in SIGNOFF OPEN for `signoff/padtrim.toml`, with every failing item on
+the pending list, and SIGNOFF PASS for `signoff/padtrim_core.toml`. The 808 s
+given here before for the drawn core was not repeated: the padtrim
+architecture (Section 5.1) records 1490 s for a clean clone of the same state
+on this machine.
 
 ## 8 Verification
 
@@ -272,40 +276,61 @@ and kit devices in every bench.
 | core, comparator | Block benches used while designing, with no row of their own |
 | coupling | Calibration coupling error of the extracted core (core's configuration) |
 
+Each planted fault in `tests/faults/` is a patch that signoff applies to a
+copy of the project, and the row it names must then fail.
+
+| Fault | What it plants | Row that fails |
+|---|---|---|
+| miller_to_ground | Miller capacitor of the buffer returned to VSS | phase_margin |
+| vote_sense | Polarity vote counted with the wrong sense | logic_bench |
+| comparator_no_stop | Stop detector of the comparator tied off, so the first stage integrates to the end of the strobe | comparator_resolution |
+| missing_top_plate_via | Top plates of one upper column without their via to X | lvs of the core's configuration |
+
+The comparator_no_stop fault leaves comparator_memory without a value at tt
+and ff rather than over its limit, and signoff counts a row without a value
+as an error, not as a caught fault, so the fault names comparator_resolution,
+which the same memory bench prints.
+
 ### 8.1 Simulation time
 
 CI runs both configurations side by side on 8 cores. signoff starts the runs
-of `signoff/padtrim.toml` in the order of the specification's rows, eight at
-a time, so the 18 channel runs go first and droop and power follow them; a
-configuration cannot change that order. The table gives the CPU time of one
-`signoff sim signoff/padtrim.toml BENCH --corner tt --samples 0`, run alone
-on the 8-core machine on 2026-12-22 (the command's user time, which also
-holds signoff's set-up and, in the second column, the core's extraction).
-"First cut" is the state of 2026-12-21 (commit 02a862b, schematic core);
-"now" is this state, with the extracted core. The budgets are those of the
-padtrim architecture, Section 5.1.
+of `signoff/padtrim.toml` in the order of the locked rows, eight at a time:
+the logic, droop and power first, then the 18 channel runs, the step, loop
+and noise runs, the memory runs and last the planted faults. The table gives
+the CPU time of one `signoff sim signoff/padtrim.toml BENCH --corner tt
+--samples 0` run alone on the 8-core machine (the command's user time, which
+also holds signoff's set-up and, for the channel benches, the core's
+extraction), measured on 2026-12-22 and, for the memory bench, on
+2026-12-23. The last column gives the wall time of each run inside the
+clean-clone CI run of 2026-12-23, among up to eight at a time, from signoff's
+run folders (start of the run's command file to the end of its log). The
+budgets are those of the padtrim architecture, Section 5.1.
 
-| Bench | Runs in CI | First cut (CPU s) | Now (CPU s) | Budget (CPU min) | Change |
-|---|---|---|---|---|---|
-| channel | 18 | 369 | 205 | 4 | Newton at reltol 1e-5 with the step control of reltol 1e-4; KLU |
-| step | 3 | 323 | 178 | 3 | calibration at that step control, the steps at trtol 3; KLU |
-| droop | 1 | 495 | 232 | 10 | KLU |
-| power | 1 | 578 | 108 | 8 | reltol 1e-3 for a mean current; KLU |
-| loop | 4 | 6 | 8 | 1 | |
-| noise | 3 | 40 | 8 | 1 | steps of at most 0.5 ns in the comparator's timing run |
+| Bench | Runs in CI | Alone (CPU s) | Budget (CPU min) | In CI (s each) |
+|---|---|---|---|---|
+| channel | 18 | 205 | 4 | 183 to 250 |
+| step | 3 | 178 | 3 | 170 to 177 |
+| droop | 1 | 232 | 10 | 304 |
+| power | 1 | 108 | 8 | 122 |
+| loop | 4, and 3 for its fault | 8 | 1 | 1 to 4 |
+| noise | 3 | 8 | 1 | 8 to 9 |
+| memory | 3, and 3 for its fault | 38 | 1 | 35 to 38 |
 
-No change moved a code or a level window. With KLU, which the benches set in
-their own decks since KLU breaks .noise, the channel's levels at tt moved by
-at most 0.0003 LSB, the step's settling times stayed at 360 and 260 ns, and
-the droop levels stayed the same to 1 uV; the power and noise changes were
-made earlier and not compared again here. `.ci/run` on a clean clone took
-808 s on 2026-12-22 (the padtrim configuration's spec check 798 s, the
-core's configuration side by side with it).
+In that CI run the runs of `signoff/padtrim.toml` took 5140 s together, 86
+minutes, of which the memory bench and its fault took 219 s. The spec runs
+ended at 645 s and the fault runs at 720 s, so the memory fault's three runs,
+which start only after every spec run, set the last 75 s of the run. The
+channel runs end at 623 s, so the 30-minute aim holds with room for the
+model, agreement and flow runs still to come. The settings behind each
+bench's time are given in its deck: Newton at reltol 1e-5 and KLU in the
+channel, step and droop benches, reltol 1e-3 in the power bench, steps of at
+most 0.5 ns in the noise bench's timing run, and the memory bench's nine
+bisection runs and four decision runs.
 
 ### 8.2 Range crossings
 
 `make crossings` runs each block's shortest bench (core, loop, noise,
-busswitch) once, outside CI, at seven crossings of process, supply,
+memory, busswitch) once, outside CI, at seven crossings of process, supply,
 temperature and passives, and writes `runs/crossings.txt` (generated, and it
 says so). Every row holds at all seven; the core bench ran on the extracted
 core, the others on their schematics. The one
