@@ -195,10 +195,11 @@ the block, what was seen, its cause and the fix now in the design.
        balance near 7.5, and the same deck with a longer save list ended
        at code 8. On the memory bench the first cut missed 2 of its 4
        decisions 0.1 mV either side of its trip point at tt and 1 at ff,
-       so it has no memory figure there. At reltol 1e-4 it gave the same
-       decision either side in 9 of 30 mismatch samples, and in ff sample
-       19 a slow decision lifted the hold node from 386 mV to 506 mV and
-       left 0.9 mV on it at the next track's opening.
+       so it has no memory figure there. An earlier version of the bench,
+       at reltol 1e-4 throughout, gave the same decision either side in 9
+       of 30 mismatch samples, and in ff sample 19 a slow decision lifted
+       the hold node from 386 mV to 506 mV and left 0.9 mV on it at the
+       next track's opening.
      - The first stage ran until the latch had decided. At ff the ramps
        reach the pair's drains about when the latch decides, so a late
        decision let the pair leave saturation, the tail rise towards VDD
