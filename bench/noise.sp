@@ -27,8 +27,8 @@ padtrim noise: comparator input and buffer output noise, estimated from .noise
 * release of the ramp clear (release_b falling through VDD/2) to the first
 * latch output falling through VDD/2 or to the stop of the integration
 * (stop rising through VDD/2), whichever comes first. The threshold is the
-* mean of the two ramp voltages at that instant. The two parts add as root-sum-square and are
-* referred to X by the buffer gain of 2.
+* mean of the two ramp voltages at that instant. The two parts add as
+* root-sum-square and are referred to X by the buffer gain of 2.
 *
 * BUS is driven through 5 kOhm, the bus switch and buffer output at their
 * worst, and that resistor's noise is kept in both parts. Estimated wire

@@ -213,7 +213,7 @@ until then.
        changing their codes or windows; the configurations run side by
        side in CI.
      - The CPU table and the CI time in the README, and the time that
-       ``.ci/run`` prints (808 s on a clean clone on 2026-12-22, within
+       ``.ci/run`` prints (1130 s on a clean clone on 2026-12-23, within
        the 30-minute aim). signoff starts runs in the order of the
        specification's rows, which a configuration cannot change.
    * - T4

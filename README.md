@@ -242,12 +242,13 @@ is signed off.
 CI (`.ci/run`) installs what it needs, runs `make`, `make test`, prints
 `signoff/pending` and runs `signoff run` on every configuration in `signoff/`,
 the two configurations side by side. On a clean clone with 8 cores and an
-empty HOME it took CI_TIME s on 2026-12-23 (the time that `.ci/run` prints),
+empty HOME it took 1130 s on 2026-12-23 (the time that `.ci/run` prints),
 ending in SIGNOFF OPEN for `signoff/padtrim.toml`, with every failing item on
 the pending list, and SIGNOFF PASS for `signoff/padtrim_core.toml`. The 808 s
 given here before for the drawn core was not repeated: the padtrim
 architecture (Section 5.1) records 1490 s for a clean clone of the same state
-on this machine.
+on this machine, and an earlier clean-clone run of these benches on
+2026-12-23, whose planted-fault check failed, took 726 s.
 
 ## 8 Verification
 
@@ -302,30 +303,30 @@ the CPU time of one `signoff sim signoff/padtrim.toml BENCH --corner tt
 also holds signoff's set-up and, for the channel benches, the core's
 extraction), measured on 2026-12-22 and, for the memory bench, on
 2026-12-23. The last column gives the wall time of each run inside the
-clean-clone CI run of 2026-12-23, among up to eight at a time, from signoff's
+1130 s clean-clone CI run of 2026-12-23, among up to eight at a time, from signoff's
 run folders (start of the run's command file to the end of its log). The
 budgets are those of the padtrim architecture, Section 5.1.
 
 | Bench | Runs in CI | Alone (CPU s) | Budget (CPU min) | In CI (s each) |
 |---|---|---|---|---|
-| channel | 18 | 205 | 4 | 183 to 250 |
-| step | 3 | 178 | 3 | 170 to 177 |
-| droop | 1 | 232 | 10 | 304 |
-| power | 1 | 108 | 8 | 122 |
-| loop | 4, and 3 for its fault | 8 | 1 | 1 to 4 |
-| noise | 3 | 8 | 1 | 8 to 9 |
-| memory | 3, and 3 for its fault | 38 | 1 | 35 to 38 |
+| channel | 18 | 205 | 4 | 255 to 400 |
+| step | 3 | 178 | 3 | 254 to 324 |
+| droop | 1 | 232 | 10 | 327 |
+| power | 1 | 108 | 8 | 141 |
+| loop | 4, and 3 for its fault | 8 | 1 | 1 to 5 |
+| noise | 3 | 8 | 1 | 10 |
+| memory | 3, and 3 for its fault | 38 | 1 | 42 to 46, fault 51 to 54 |
 
-In that CI run the runs of `signoff/padtrim.toml` took 5140 s together, 86
-minutes, of which the memory bench and its fault took 219 s. The spec runs
-ended at 645 s and the fault runs at 720 s, so the memory fault's three runs,
-which start only after every spec run, set the last 75 s of the run. The
-channel runs end at 623 s, so the 30-minute aim holds with room for the
-model, agreement and flow runs still to come. The settings behind each
-bench's time are given in its deck: Newton at reltol 1e-5 and KLU in the
-channel, step and droop benches, reltol 1e-3 in the power bench, steps of at
-most 0.5 ns in the noise bench's timing run, and the memory bench's nine
-bisection runs and four decision runs.
+In that CI run the runs of `signoff/padtrim.toml` took 7502 s together, 125
+minutes, of which the memory bench and its fault took 289 s. The channel
+runs ended at 937 s and the last spec run at 1016 s. The fault runs start
+only after every spec run, and the memory fault's three runs set the last
+106 s, so the configuration ended at 1122 s, within the 30-minute aim with
+room for the model, agreement and flow runs still to come. The settings
+behind each bench's time are given in its deck: Newton at reltol 1e-5 and
+KLU in the channel, step and droop benches, reltol 1e-3 in the power bench,
+steps of at most 0.5 ns in the noise bench's timing run, and the memory
+bench's nine bisection runs and four decision runs.
 
 ### 8.2 Range crossings
 
