@@ -28,31 +28,29 @@ def figures(values):
         raise MeasureError(f"trip point bracket of {bracket} mV")
 
     # OUT is high when BUS ends above the held value
-    missed = 0
+    followed = {}
     for name, high in DECISIONS:
         (level,) = need(values, name)
-        if (level > vdd / 2) != high:
-            missed += 1
-    lines = [("missed_decisions", missed)]
+        followed[name] = (level > vdd / 2) == high
+    lines = [("missed_decisions", list(followed.values()).count(False))]
 
     # The two held values are compared only after opposite decisions
-    above = side(values, "above")
-    below = side(values, "below")
-    spread = above["step_mv"] - below["step_mv"]
-    if abs(spread - 2 * TEST_STEP_MV) > STEP_TOLERANCE_MV:
+    above_step, above_held = side(values, "above")
+    below_step, below_held = side(values, "below")
+    if abs(above_step - below_step - 2 * TEST_STEP_MV) > STEP_TOLERANCE_MV:
         raise MeasureError(
-            f"steps of {above['step_mv']:.4g} mV and {below['step_mv']:.4g} mV "
+            f"steps of {above_step:.4g} mV and {below_step:.4g} mV "
             f"are not {2 * TEST_STEP_MV} mV apart")
-    if above["decision"] > vdd / 2 > below["decision"]:
-        memory_mv = (above["held"] - below["held"]) * 1e3
+    if followed["above_decision_v"] and followed["below_decision_v"]:
+        memory_mv = (above_held - below_held) * 1e3
         lines += [("memory_signed_mv", memory_mv), ("memory_mv", abs(memory_mv))]
     return lines
 
 
 def side(values, name):
-    decision, start, end, held = need(
-        values, f"{name}_decision_v", f"{name}_bus_start", f"{name}_bus_end", f"{name}_held")
-    return {"decision": decision, "step_mv": (end - start) * 1e3, "held": held}
+    """Step at BUS in mV and held value in V of one final run."""
+    start, end, held = need(values, f"{name}_bus_start", f"{name}_bus_end", f"{name}_held")
+    return (end - start) * 1e3, held
 
 
 def main():
