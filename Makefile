@@ -100,6 +100,15 @@ logic-bench: logic
 	echo "unknown_outputs = $$total"
 
 # ----------------------------------------------------------------------------
+# Agreement run inputs, generated from their schedules and committed
+# ----------------------------------------------------------------------------
+
+AGREEMENT_INPUTS := bench/stimulus/agreement_inputs.inc bench/stimulus/agreement_calibrate_inputs.inc
+
+$(AGREEMENT_INPUTS): bench/stimulus/%_inputs.inc: scripts/stimulus.py
+	$(PYTHON) scripts/stimulus.py $* --output $@
+
+# ----------------------------------------------------------------------------
 # Benches at one corner, while designing
 # ----------------------------------------------------------------------------
 

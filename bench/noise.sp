@@ -110,31 +110,38 @@ save v(cmp_time_vdd) v(cmp_time_out) v(xtime.release_b) v(xtime.latch_p) v(xtime
 * same figures, in a quarter of the time
 tran 0.1n 2.8u 0 0.5n
 
-* Integration time and threshold
+* Integration time and threshold. INP sits 1 mV above the held value, so
+* latch_n falls and OUT rises, unless a mismatch sample's offset is larger;
+* then latch_p falls and OUT stays low, and the integration is timed alike.
 let cmp_half     = v(cmp_time_vdd)[length(cmp_time_vdd) - 1] / 2
 let cmp_t_start  = -1
 let cmp_t_n      = -1
+let cmp_t_p      = -1
 let cmp_t_stop   = -1
-let cmp_p_low    = -1
 let cmp_decision = -1
 let cmp_ramp_p   = -1
 let cmp_ramp_h   = -1
 meas tran cmp_t_start  when v(xtime.release_b)=$&cmp_half fall=1 td=2.4u
 meas tran cmp_t_n      when v(xtime.latch_n)=$&cmp_half   fall=1 td=2.4u
+meas tran cmp_t_p      when v(xtime.latch_p)=$&cmp_half   fall=1 td=2.4u
 meas tran cmp_t_stop   when v(xtime.stop)=$&cmp_half      rise=1 td=2.4u
-let cmp_t_end = cmp_t_n
-if (cmp_t_stop gt 0) and (cmp_t_stop lt cmp_t_n)
+meas tran cmp_decision find v(cmp_time_out) at=2.7u
+let cmp_high = cmp_decision gt cmp_half
+let cmp_t_latch = cmp_t_n
+if cmp_high eq 0
+  let cmp_t_latch = cmp_t_p
+end
+let cmp_t_end = cmp_t_latch
+if (cmp_t_stop gt 0) and (cmp_t_stop lt cmp_t_latch)
   let cmp_t_end = cmp_t_stop
 end
-meas tran cmp_p_low    min  v(xtime.latch_p) from=2.5u to=2.7u
-meas tran cmp_decision find v(cmp_time_out) at=2.7u
 meas tran cmp_ramp_p   find v(xtime.ramp_inp)  at=$&cmp_t_end
 meas tran cmp_ramp_h   find v(xtime.ramp_hold) at=$&cmp_t_end
 
-* INP sits 1 mV above the held value, so latch_n must fall and OUT rise
-let cmp_ok = (cmp_t_start gt 0) and (cmp_t_n gt cmp_t_start) and (cmp_t_stop gt cmp_t_start)
-let cmp_ok = cmp_ok and (cmp_p_low gt cmp_half)
-let cmp_ok = cmp_ok and (cmp_decision gt cmp_half) and (cmp_ramp_p gt 0) and (cmp_ramp_h gt 0)
+* exactly one latch side falls, the one that the decision names
+let cmp_ok = (cmp_t_start gt 0) and (cmp_t_latch gt cmp_t_start) and (cmp_t_stop gt cmp_t_start)
+let cmp_ok = cmp_ok and ((cmp_t_n gt 0) ne (cmp_t_p gt 0))
+let cmp_ok = cmp_ok and (cmp_ramp_p gt 0) and (cmp_ramp_h gt 0)
 let cmp_t_int = cmp_t_end - cmp_t_start
 let cmp_vth   = (cmp_ramp_p + cmp_ramp_h) / 2
 let cmp_f_high = 1 / (2 * cmp_t_int)

@@ -27,6 +27,19 @@ CHANNEL_CODES = [0, 2047] + [code for carry in CARRIES for code in (carry - 1, c
 CHANNEL_FIRST_WRITE = 31.25e-6
 CHANNEL_SPACING = 3 * PERIOD
 
+# The reload that a forced trim starts from reset leaves code 0 on the plates
+# from 6.0 us. A search starts two and a half cycles after TEST falls, and
+# the run then allows the 128 cycles that the specification gives it.
+AGREEMENT_CODES = {
+    8: sorted({0, 2047} | {1 << bit for bit in range(11)} | {carry - 1 for carry in CARRIES}),
+    0: sorted({0, 2047} | set(CHANNEL_CODES)),
+}
+AGREEMENT_FIRST_LEVEL = 6.0e-6
+RELOAD_CYCLES         = 4
+CALIBRATION_CYCLES    = 131
+WINDOW                = 140e-9
+WINDOW_GAP            = 10e-9
+
 
 def falling_edge(time):
     """First falling clock edge at or after time."""
@@ -57,6 +70,56 @@ def force_trim(time, trim, address=0):
     start = falling_edge(time)
     events = [(start, f"TRIM_FORCE{bit}", (trim >> bit) & 1) for bit in range(4)]
     return events + address_events(start, address) + [(start, "TEST", 1)]
+
+
+def level_cycles(step):
+    """Clock cycles a level is held, from the size of the step into it."""
+    # The bottom plates kick OUT at every write, even a one-LSB step, and one
+    # cycle later OUT is still up to 0.3 LSB off at tt. Two cycles leave under
+    # 0.002 LSB, and the step up to 2047 needs a third. The first level of a
+    # trim code follows its reload with no step.
+    if step is None:
+        return 1
+    return 3 if step > 512 else 2
+
+
+def agreement_levels(cycles=level_cycles):
+    """(trim, code, start, end) of every forced level in run order; start is the plate move."""
+    levels = []
+    time = AGREEMENT_FIRST_LEVEL
+    for trim, codes in AGREEMENT_CODES.items():
+        previous = None
+        if levels:
+            time += RELOAD_CYCLES * PERIOD
+        for code in codes:
+            hold = cycles(None if previous is None else abs(code - previous))
+            levels.append((trim, code, time, time + hold * PERIOD))
+            time += hold * PERIOD
+            previous = code
+    return levels
+
+
+def window(start, end):
+    """Averaging window of a level, at the same clock phase for every level."""
+    return end - WINDOW_GAP - WINDOW, end - WINDOW_GAP
+
+
+def agreement_events(cycles=level_cycles):
+    """Forced trim 8 from reset, its levels, then trim 0 and its levels."""
+    levels = agreement_levels(cycles)
+    events = force_trim(0.0, 8)
+    on_plates = 0
+    for index, (trim, code, start, _) in enumerate(levels):
+        first_of_trim = index > 0 and levels[index - 1][0] != trim
+        if first_of_trim:
+            # New trim and code together, so the plates stay at the code after the reload
+            change = levels[index - 1][3] - PERIOD / 2
+            events += [(change, f"TRIM_FORCE{bit}", (trim >> bit) & 1) for bit in range(4)]
+            events += write(change, code)
+        elif code != on_plates:
+            events += write(start - PERIOD / 2, code)
+        on_plates = code
+    return events, levels[-1][3]
 
 
 def pwl_lines(events, stop):
@@ -125,12 +188,27 @@ def refresh_schedule():
     return events, 16e-6
 
 
+def agreement_schedule():
+    """Forced trim 8 from reset, bit weights and carries, then the carries at trim 0."""
+    return agreement_events()
+
+
+def agreement_calibrate_schedule():
+    """The agreement levels, then TEST falls and the channel calibrates."""
+    events, end = agreement_events()
+    release = end - PERIOD / 2
+    events.append((release, "TEST", 0))
+    return events, release + CALIBRATION_CYCLES * PERIOD
+
+
 SCHEDULES = {
     "channel": channel_schedule,
     "step": step_schedule,
     "power": power_schedule,
     "droop": droop_schedule,
     "refresh": refresh_schedule,
+    "agreement": agreement_schedule,
+    "agreement_calibrate": agreement_calibrate_schedule,
 }
 
 

@@ -1,0 +1,81 @@
+# ============================================================================
+# model.py    model bench: block benches, then the model
+# ============================================================================
+
+import os
+import sys
+
+from measure import blocks, spice
+from measure.runlog import MeasureError
+from model import padtrim_model
+
+ARRAY_DECK = "bench/array.sp"
+OFFSET_DECK = "bench/offset.sp"
+NOISE_DECK = "bench/noise.sp"
+NOISE_MAY_FAIL = ("cmp_t_n", "cmp_t_p")
+
+
+def block_parameters(prefix=""):
+    """Array, comparator and leakage of this corner and seed, from three block decks."""
+    array_values = spice.run(prefix + "array", ARRAY_DECK)
+    offset_values = spice.run(prefix + "offset", OFFSET_DECK)
+    noise_values = spice.run(prefix + "noise", NOISE_DECK, may_fail=NOISE_MAY_FAIL)
+
+    temperature = float(os.environ.get("SIGNOFF_TEMP", "27"))
+    array = padtrim_model.Array(**blocks.array_parameters(array_values))
+    comparator = padtrim_model.Comparator(**blocks.comparator_parameters(offset_values, noise_values))
+    leakage = padtrim_model.Leakage(**blocks.leakage_parameters(array_values), temperature=temperature)
+    return array, comparator, leakage
+
+
+def seed():
+    word = os.environ.get("SIGNOFF_SEED", "")
+    return int(word) if word else 0
+
+
+def figures(array, comparator, leakage, seed_value):
+    result = padtrim_model.figures(array, comparator, leakage, seed_value)
+    lines = [
+        ("bridge_ff", array.bridge * 1e15),
+        ("parasitic_x_ff", array.parasitic_x * 1e15),
+        ("parasitic_y_ff", array.parasitic_y * 1e15),
+        ("parasitic_x_calibration_ff", array.parasitic_x_calibration * 1e15),
+        ("coupling_calibration_af", array.coupling_calibration * 1e18),
+        ("offset_uv", comparator.offset * 1e6),
+        ("noise_uv", comparator.noise * 1e6),
+        ("leakage_x_fa", leakage.x_high * 1e15),
+        ("leakage_y_fa", leakage.y * 1e15),
+        ("balance_code", result["balance_code"]),
+        ("trim_step_lsb", result["trim_step_lsb"]),
+        ("trim_code", result["trim_code"]),
+        ("votes", result["votes"]),
+        ("restarts", result["restarts"]),
+        ("failed", int(bool(result["failed"]))),
+    ]
+    for carry, value in sorted(result["carry_dnl_before"].items()):
+        lines.append((f"carry_{carry}_before_lsb", value))
+    for carry, value in sorted(result["carry_dnl_after"].items()):
+        lines.append((f"carry_{carry}_lsb", value))
+    lines += [
+        ("inl_before_lsb", result["inl_before_lsb"]),
+        ("dnl_before_lsb", result["dnl_before_lsb"]),
+        ("inl_lsb", result["inl_lsb"]),
+        ("dnl_lsb", result["dnl_lsb"]),
+    ]
+    return lines
+
+
+def main():
+    try:
+        array, comparator, leakage = block_parameters()
+        lines = figures(array, comparator, leakage, seed())
+    except (MeasureError, ValueError) as failure:
+        print(f"model bench failed: {failure}", file=sys.stderr)
+        return 1
+    for name, value in lines:
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
