@@ -15,16 +15,17 @@ NOISE_DECK = "bench/noise.sp"
 NOISE_MAY_FAIL = ("cmp_t_n", "cmp_t_p")
 
 
-def block_parameters(prefix=""):
-    """Array, comparator and leakage of this corner and seed, from three block decks."""
-    array_values = spice.run(prefix + "array", ARRAY_DECK)
-    offset_values = spice.run(prefix + "offset", OFFSET_DECK)
-    noise_values = spice.run(prefix + "noise", NOISE_DECK, may_fail=NOISE_MAY_FAIL)
-
+def block_parameters(comparator_too=True):
+    """Array, comparator and leakage of this corner and seed, from the block decks."""
+    array_values = spice.run("array", ARRAY_DECK)
     temperature = float(os.environ.get("SIGNOFF_TEMP", "27"))
     array = padtrim_model.Array(**blocks.array_parameters(array_values))
-    comparator = padtrim_model.Comparator(**blocks.comparator_parameters(offset_values, noise_values))
     leakage = padtrim_model.Leakage(**blocks.leakage_parameters(array_values), temperature=temperature)
+    comparator = None
+    if comparator_too:
+        offset_values = spice.run("offset", OFFSET_DECK)
+        noise_values = spice.run("noise", NOISE_DECK, may_fail=NOISE_MAY_FAIL)
+        comparator = padtrim_model.Comparator(**blocks.comparator_parameters(offset_values, noise_values))
     return array, comparator, leakage
 
 

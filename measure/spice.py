@@ -26,28 +26,36 @@ def compose(deck, header, netlist, root=ROOT):
     """The deck with the corner's header and the cells' netlist in place of its own cells.
 
     An .include of a file that defines a cell of the netlist is dropped, as
-    signoff does for a plain deck; files one level up stay in.
+    signoff does for a plain deck. The project's other files are written in
+    place, with $ROOT put in, since ngspice reads no variable in a .model.
     """
     with open(netlist) as handle:
         cells = subcircuits(handle.read())
     lines = deck.splitlines()
     if not lines:
         raise MeasureError("empty deck")
-
-    body = []
-    for line in lines[1:]:
-        match = INCLUDE.match(line)
-        if match:
-            path = os.path.join(root, match.group(1))
-            if not os.path.exists(path):
-                raise MeasureError(f"the deck includes a missing file {match.group(1)}")
-            with open(path) as handle:
-                if subcircuits(handle.read()) & cells:
-                    continue
-            line = f".include {path}"
-        body.append(line.replace("$ROOT", root))
-
+    body = inline(lines[1:], cells, root, set())
     return "\n".join([lines[0], f".include {header}", f".include {netlist}"] + body) + "\n"
+
+
+def inline(lines, cells, root, seen):
+    body = []
+    for line in lines:
+        match = INCLUDE.match(line)
+        if not match:
+            body.append(line.replace("$ROOT", root))
+            continue
+        path = os.path.join(root, match.group(1))
+        if not os.path.exists(path):
+            raise MeasureError(f"the deck includes a missing file {match.group(1)}")
+        if path in seen:
+            raise MeasureError(f"{match.group(1)} includes itself")
+        with open(path) as handle:
+            text = handle.read()
+        if subcircuits(text) & cells:
+            continue
+        body += [f"* {match.group(1)}"] + inline(text.splitlines(), cells, root, seen | {path})
+    return body
 
 
 def expected_failures(output, may_fail):

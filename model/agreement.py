@@ -56,8 +56,10 @@ def _largest_gap(predicted, measured):
 
 def figures(levels, array, comparator, channel_code=None, nominal=False):
     """Carry gap between the model and one channel run, in LSB."""
-    if not isinstance(array, model.Array) or not isinstance(comparator, model.Comparator):
-        raise model.ModelError("the array and comparator must be model parameters")
+    if not isinstance(array, model.Array):
+        raise model.ModelError("the array must be model parameters")
+    if nominal is True and not isinstance(comparator, model.Comparator):
+        raise model.ModelError("a nominal run needs the comparator for the model's search")
     if not isinstance(nominal, bool):
         raise model.ModelError(f"nominal is not true or false: {nominal!r}")
     if nominal:

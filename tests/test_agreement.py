@@ -248,6 +248,12 @@ def test_bad_channel_code_fails(channel_code, nominal):
         agreement.figures(run_of(ideal()), ideal(), QUIET, channel_code=channel_code, nominal=nominal)
 
 
-def test_missing_comparator_fails():
+def test_missing_comparator_fails_in_a_nominal_run():
     with pytest.raises(ModelError):
-        agreement.figures(run_of(ideal()), ideal(), None)
+        agreement.figures(run_of(ideal()), ideal(), None, channel_code=8, nominal=True)
+
+
+def test_forced_run_needs_no_comparator():
+    result = agreement.figures(run_of(ideal()), ideal(), None)
+    assert result["code_gap_lsb"] is None
+    assert result["forced_gap_lsb"] == pytest.approx(0.0, abs=1e-6)

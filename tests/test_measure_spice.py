@@ -28,20 +28,22 @@ def project(tmp_path):
     return root, header, netlist
 
 
-def test_cell_include_is_dropped_and_level_above_kept(project):
+def test_cell_include_is_dropped_and_level_above_written_in(project):
     root, header, netlist = project
     deck = "title\n.include circuit/cell.spice\n.include circuit/level.spice\nV1 a 0 1\n.end\n"
     lines = spice.compose(deck, header, netlist, root).splitlines()
     assert lines[0] == "title"
     assert lines[1] == f".include {header}"
     assert lines[2] == f".include {netlist}"
-    assert f".include {os.path.join(root, 'circuit/level.spice')}" in lines
-    assert not any("circuit/cell.spice" in line for line in lines)
+    assert ".subckt level a b" in lines
+    assert "R1 a b 1k" not in lines
+    assert lines[-2:] == ["V1 a 0 1", ".end"]
 
 
-def test_root_is_put_in(project):
+def test_root_is_put_in_included_files_too(project):
     root, header, netlist = project
-    deck = 'title\n.model m d_cosim(sim_args=["$ROOT/build/x.vvp"])\n.end\n'
+    write(root, "bench/logic.inc", '.model m d_cosim(sim_args=["$ROOT/build/x.vvp"])\n')
+    deck = "title\n.include bench/logic.inc\n.end\n"
     assert f'"{root}/build/x.vvp"' in spice.compose(deck, header, netlist, root)
 
 

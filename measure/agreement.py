@@ -1,0 +1,56 @@
+# ============================================================================
+# agreement.py    agreement bench: block benches, channel run, model
+# ============================================================================
+
+import os
+import sys
+
+from measure import dac, forced, spice
+from measure.model import block_parameters
+from measure.runlog import MeasureError
+from model import agreement
+
+FORCED_DECK = "bench/agreement.sp"
+CALIBRATING_DECK = "bench/agreement_calibrate.sp"
+
+
+def nominal():
+    return not os.environ.get("SIGNOFF_SEED", "")
+
+
+def figures(result, channel_code):
+    lines = []
+    for source in ("measured", "predicted_run", "predicted_block"):
+        carries = result[source]
+        if carries is None:
+            continue
+        for trim in sorted(carries):
+            for carry in dac.CARRIES:
+                lines.append((f"{source}_t{trim}_carry_{carry}_lsb", carries[trim][carry]))
+    lines += [("balance_code", result["balance_code"]), ("forced_gap_lsb", result["forced_gap_lsb"])]
+    if result["code_gap_lsb"] is not None:
+        lines += [("channel_code", channel_code), ("model_code", result["model_code"]),
+                  ("code_gap_lsb", result["code_gap_lsb"])]
+    lines.append(("carry_gap_lsb", result["carry_gap_lsb"]))
+    return lines
+
+
+def main():
+    try:
+        calibrates = nominal()
+        array, comparator, _ = block_parameters(comparator_too=calibrates)
+        values = spice.run("channel", CALIBRATING_DECK if calibrates else FORCED_DECK, timeout=3600)
+        levels = forced.forced_levels(values)
+        channel_code = forced.calibrated_code(values) if calibrates else None
+        result = agreement.figures(levels, array, comparator, channel_code, calibrates)
+        lines = figures(result, channel_code)
+    except (MeasureError, ValueError) as failure:
+        print(f"agreement bench failed: {failure}", file=sys.stderr)
+        return 1
+    for name, value in lines:
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
