@@ -219,3 +219,24 @@ the block, what was seen, its cause and the fix now in the design.
        points unchanged.
      - ``reset`` restores the deck's own options.
      - trtol is set after each reset.
+   * - model bench
+     - From the four trim bits measured one at a time on the extracted
+       core at tt, the balance fell at trim code 6.8. An AC measurement of
+       the calibration step at codes 6, 7 and 8 put it at 7.35, as the
+       core bench's transient does (7.38).
+     - The trim nets couple to one another and to Y. With one bit set,
+       the coupling of its net to the other, unset trim nets adds to Y;
+       with both set it does not, so a code adds less than the sum of its
+       bits (codes 6 and 7 by 0.11 and 0.26 of a bridge).
+     - The array bench measures what every trim code adds to Y, and the
+       model takes that table in place of four binary capacitors. The
+       model's balance is then 7.27 at tt and the forced-trim carries of
+       the channel agree with it within 0.02 LSB.
+   * - noise bench
+     - In mismatch samples the noise bench gave no comparator figure.
+     - Its timing copy steps BUS 1 mV above the held value and required
+       latch_n to fall. A sample whose offset exceeds 1 mV decides the
+       other way, so the integration was never timed.
+     - The integration is timed to whichever latch side falls, the one
+       that the decision names, or to the stop detector if that comes
+       first. The nominal figures are unchanged (32.2 uV at tt).
