@@ -6,7 +6,7 @@ import os
 import sys
 
 from measure import dac, forced, spice
-from measure.model import block_parameters
+from measure.model import block_parameters, block_runs
 from measure.runlog import MeasureError
 from model import agreement
 
@@ -38,10 +38,12 @@ def figures(result, channel_code):
 def main():
     try:
         calibrates = nominal()
-        array, comparator, _ = block_parameters(comparator_too=calibrates)
-        values = spice.run("channel", CALIBRATING_DECK if calibrates else FORCED_DECK, timeout=3600)
-        levels = forced.forced_levels(values)
-        channel_code = forced.calibrated_code(values) if calibrates else None
+        runs = block_runs(comparator_too=calibrates)
+        runs["channel"] = (CALIBRATING_DECK if calibrates else FORCED_DECK, {"timeout": 3600})
+        values = spice.run_side_by_side(runs)
+        array, comparator, _ = block_parameters(values, comparator_too=calibrates)
+        levels = forced.forced_levels(values["channel"])
+        channel_code = forced.calibrated_code(values["channel"]) if calibrates else None
         result = agreement.figures(levels, array, comparator, channel_code, calibrates)
         lines = figures(result, channel_code)
     except (MeasureError, ValueError) as failure:

@@ -15,17 +15,23 @@ NOISE_DECK = "bench/noise.sp"
 NOISE_MAY_FAIL = ("cmp_t_n", "cmp_t_p")
 
 
-def block_parameters(comparator_too=True):
-    """Array, comparator and leakage of this corner and seed, from the block decks."""
-    array_values = spice.run("array", ARRAY_DECK)
+def block_runs(comparator_too=True):
+    """The block decks of this corner and seed, run side by side by spice.run_side_by_side."""
+    runs = {"array": (ARRAY_DECK, {})}
+    if comparator_too:
+        runs["offset"] = (OFFSET_DECK, {})
+        runs["noise"] = (NOISE_DECK, {"may_fail": NOISE_MAY_FAIL})
+    return runs
+
+
+def block_parameters(values, comparator_too=True):
+    """Array, comparator and leakage from the values of the block decks."""
     temperature = float(os.environ.get("SIGNOFF_TEMP", "27"))
-    array = padtrim_model.Array(**blocks.array_parameters(array_values))
-    leakage = padtrim_model.Leakage(**blocks.leakage_parameters(array_values), temperature=temperature)
+    array = padtrim_model.Array(**blocks.array_parameters(values["array"]))
+    leakage = padtrim_model.Leakage(**blocks.leakage_parameters(values["array"]), temperature=temperature)
     comparator = None
     if comparator_too:
-        offset_values = spice.run("offset", OFFSET_DECK)
-        noise_values = spice.run("noise", NOISE_DECK, may_fail=NOISE_MAY_FAIL)
-        comparator = padtrim_model.Comparator(**blocks.comparator_parameters(offset_values, noise_values))
+        comparator = padtrim_model.Comparator(**blocks.comparator_parameters(values["offset"], values["noise"]))
     return array, comparator, leakage
 
 
@@ -68,7 +74,7 @@ def figures(array, comparator, leakage, seed_value):
 
 def main():
     try:
-        array, comparator, leakage = block_parameters()
+        array, comparator, leakage = block_parameters(spice.run_side_by_side(block_runs()))
         lines = figures(array, comparator, leakage, seed())
     except (MeasureError, ValueError) as failure:
         print(f"model bench failed: {failure}", file=sys.stderr)

@@ -5,6 +5,7 @@
 import os
 import re
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 
 from measure.runlog import MeasureError, read_values
 
@@ -109,3 +110,15 @@ def run(name, deck_path, folder=None, header=None, netlist=None, timeout=900, ma
     if failure:
         raise MeasureError(f"{name}: ngspice reported '{failure.group(0).strip()}', see {log}")
     return read_values(output)
+
+
+def run_side_by_side(runs):
+    """Run independent block decks at once, one ngspice process each.
+
+    runs maps a name to (deck_path, keyword arguments of run). Returns the
+    values of each run under its name; the first failure, in the order
+    given, is raised once every run has ended.
+    """
+    with ThreadPoolExecutor(max_workers=len(runs)) as pool:
+        futures = {name: pool.submit(run, name, deck, **options) for name, (deck, options) in runs.items()}
+    return {name: future.result() for name, future in futures.items()}

@@ -78,3 +78,21 @@ def test_expected_measure_failure_is_let_through(project, tmp_path):
     assert spice.run("search", relative, folder, header, netlist, may_fail=["never"])["level"] == 1
     with pytest.raises(MeasureError):
         spice.run("search", relative, folder, header, netlist)
+
+
+def test_decks_side_by_side_keep_their_own_values_and_a_failure_fails(project, tmp_path):
+    root, header, netlist = project
+    folder = str(tmp_path / "runs")
+    options = {"folder": folder, "header": header, "netlist": netlist}
+    decks = {}
+    for name, level in (("low", 1), ("high", 3)):
+        deck = write(root, f"bench/{name}.sp", f"{name}\nV1 a 0 {level}\nR1 a 0 1k\n.control\nop\n"
+                     f"let level = v(a)\necho \"level = $&level\"\n.endc\n.end\n")
+        decks[name] = (os.path.relpath(deck, spice.ROOT), options)
+    values = spice.run_side_by_side(decks)
+    assert values["low"]["level"] == 1
+    assert values["high"]["level"] == 3
+    broken = write(root, "bench/broken.sp", "broken\nR1 a 0 1k\n.control\nop\nprint v(nowhere)\n.endc\n.end\n")
+    decks["broken"] = (os.path.relpath(broken, spice.ROOT), options)
+    with pytest.raises(MeasureError, match="broken"):
+        spice.run_side_by_side(decks)
