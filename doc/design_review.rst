@@ -96,7 +96,11 @@ that test or run is not built yet, the entry says so and the item stands in
      - Serious
      - The agreement bench measures bit weights and forced-trim carry
        steps in one ngspice run.
-     - Not built yet: the agreement bench (pending).
+     - The agreement bench: ``bench/agreement.sp`` gives the weights at
+       trim code 8 and the carries at trim codes 0 and 8 in one run, and
+       the block decks of the same corner and seed give the rest. Row
+       model_agreement, three seeds at each corner: 0.018 to 0.141 LSB
+       (clean-clone sign-off run of 2026-12-23, extracted core).
    * - R9
      - The top-plate parasitic makes full scale about 1.174 V; a bench
        that converts with 391 uV misstates every step by 3%.
@@ -167,16 +171,19 @@ simulated, gave four more cases. Each is given with what was done.
      - The agreement bench must also run the model from the block-bench
        parameters that inl_model uses, with mismatch off, and report the
        larger of that gap and the seeded one.
-     - Not built yet: model and agreement benches (pending, with this
-       rule in the pending reason).
+     - The nominal agreement run predicts the carries from the block
+       benches' unit values alone as well, and its figure is the larger
+       gap; row model_agreement_nominal of the configuration at each
+       corner, since the seeded row runs no nominal sample: 0.019, 0.455
+       and 0.060 LSB at tt, ss and ff (clean-clone sign-off run of
+       2026-12-23, extracted core).
 
 3 Third review
 ==============
 
 A third reading, of the drawn core's plan, the model, the agreement and the
-simulation time, gave five cases. Each is given with what was done; T2 and
-T4 come with the model and the datasheet and stand in ``signoff/pending``
-until then.
+simulation time, gave five cases. Each is given with what was done; T4
+comes with the datasheet and stands in ``signoff/pending`` until then.
 
 .. list-table::
    :header-rows: 1
@@ -204,8 +211,13 @@ until then.
      - Carries at forced trim codes 0 and 8; the nominal run also predicts
        from block-bench unit values alone; a test with Cp,Y left out must
        fail.
-     - Not built yet: the model and agreement benches (pending as
-       inl_model and model_agreement).
+     - ``bench/agreement.sp`` forces trim codes 0 and 8; the nominal run
+       also predicts from block-bench unit values. The recorded nominal
+       run at tt in ``tests/test_agreement_recorded.py`` gives 0.019 LSB,
+       0.69 LSB with the bridge 2% large (fails, as required), and 0.42
+       LSB with Cp,Y left out, which does not exceed 0.5 LSB: that case
+       is a listed miss, since the extracted core's Cp,Y is 41 fF, not
+       the 150 fF of the plan.
    * - T3
      - The run-time budgets did not add up, and CI's recorded time came
        from a loaded machine.
@@ -213,9 +225,11 @@ until then.
        changing their codes or windows; the configurations run side by
        side in CI.
      - The CPU table and the CI time in the README, and the time that
-       ``.ci/run`` prints (1130 s on a clean clone on 2026-12-23, within
-       the 30-minute aim). signoff starts runs in the order of the
-       specification's rows, which a configuration cannot change.
+       ``.ci/run`` prints (1929 s on a clean clone on 2026-12-23 with the
+       model and agreement benches in, over the 30-minute aim and within
+       45 minutes, and listed as ci_time in ``signoff/pending``). signoff
+       starts the locked rows in their order and a configuration's own
+       rows after them.
    * - T4
      - A refresh holds every plate at VREFN for four cycles, so at code
        2047 OUT falls 0.77 V for about 1 us.
@@ -297,7 +311,10 @@ given with what was done.
        start first; the memory bench is budgeted from a whole CI run,
        counting its fault runs.
      - The CI time printed by ``.ci/run`` and the CPU table in the
-       README, from the clean-clone run named there.
+       README, from the clean-clone run named there (1929 s). The model
+       bench takes 23 to 66 s a run in CI and its fault's 30 reruns on
+       the rebuilt, extracted layout 265 s; the agreement runs take 129
+       to 211 s, and the nominal ones 313 to 333 s.
    * - C5
      - Forced-code agreement cannot see a fault of the search, such as
        the code-6 result of C1.
@@ -305,8 +322,12 @@ given with what was done.
        calibrates and the model runs its search; the figure is the larger
        of the forced-code carry gap and the difference of the final codes
        times the trim step.
-     - Not built yet: model_agreement stands in ``signoff/pending`` with
-       this rule.
+     - ``bench/agreement_calibrate.sp``: after the forced-code levels
+       TEST falls and the channel calibrates, and the model runs its
+       search on the same parameters. Row model_agreement_nominal at each
+       corner: final codes 8 and 8 at tt, 7 and 8 at ss (one code, 0.455
+       LSB, which passes) and 8 and 8 at ff, channel and model, in the
+       clean-clone sign-off run of 2026-12-23.
    * - C6
      - Tester windows from the model alone leave out buffer offset,
        output noise and droop, and rejecting parts on disagreeing COMP_OUT

@@ -240,3 +240,14 @@ the block, what was seen, its cause and the fix now in the design.
      - The integration is timed to whichever latch side falls, the one
        that the decision names, or to the stop detector if that comes
        first. The nominal figures are unchanged (32.2 uV at tt).
+   * - agreement bench
+     - The first whole sign-off run with the agreement bench ran only its
+       three seeds at each corner, so the channel never calibrated beside
+       the model's search and no carry was predicted from the block
+       benches' unit values alone.
+     - signoff runs the seeds of a seeded row and no nominal sample, and
+       only the nominal run does those two things.
+     - The configuration adds model_agreement_nominal, inl_model_nominal
+       and dnl_model_nominal (stretch) with the same limits. In the next
+       clean-clone run the nominal agreement gap was 0.019, 0.455 and
+       0.060 LSB at tt, ss and ff.

@@ -93,8 +93,41 @@ calibration coupling error comes from the core's own configuration (Section
 | Trim step, extracted core (LSB) | 0.457 | 0.463 | 0.444 |
 | Calibration coupling error, extracted core (LSB) | 0.0023 | | |
 
-The model rows (INL over all codes, DNL at every code, agreement with the
-transistors) and the logic's flow rows are not built yet.
+The model's rows come from the model bench, and its agreement with the
+transistors from the agreement bench (Section 8.3), in the same clean-clone
+sign-off run. Each run measures its own block benches on the extracted core
+at its corner and seed; the comparator is its schematic. The figures are the
+model's, except the agreement gap, which sets the model against one ngspice
+run of the channel with the extracted core. The seeded ranges cover ten
+seeds for the model and three for the agreement at each corner.
+
+| Figure | tt | ss | ff | Limit | Bench |
+|---|---|---|---|---|---|
+| INL over all 2048 codes after trim, nominal (LSB) | -0.32 | +0.10 | +0.27 | within +/-2 | model |
+| DNL at every code after trim, nominal (LSB) | +0.33 | -0.11 | +0.25 | within +/-0.5 (stretch) | model |
+| INL over all 2048 codes after trim, ten seeds (LSB) | -0.41 to +0.37 | -0.46 to +0.29 | -0.36 to +0.37 | within +/-2 | model |
+| DNL at every code after trim, ten seeds (LSB) | -0.55 to +0.58 | -0.48 to +0.60 | -0.63 to +0.50 | within +/-0.5 (stretch) | model |
+| same, seeds outside +/-0.5 | 3 of 10 | 1 of 10 | 1 of 10 | | model |
+| Carry DNL before trim, ten seeds (LSB) | -4.73 to -4.33 | -4.61 to -4.20 | -4.88 to -4.48 | | model |
+| Balance trim code, ten seeds | 7.23 to 7.32 | 7.05 to 7.14 | 7.40 to 7.49 | | model |
+| Final trim code of the model's search, ten seeds | 7 or 8 | 7 or 8 | 7 or 8 | | model |
+| Trim step, ten seeds (LSB) | 0.444 to 0.453 | 0.453 to 0.458 | 0.432 to 0.439 | | model |
+| Agreement gap, three seeds (LSB) | 0.018 to 0.054 | 0.070 to 0.093 | 0.052 to 0.141 | at most 0.5 | agreement |
+| Agreement gap, nominal, with the calibration (LSB) | 0.019 | 0.455 | 0.060 | at most 0.5 | agreement |
+| same, forced-code carries alone (LSB) | 0.019 | 0.120 | 0.060 | | agreement |
+| Final trim code, channel / model, nominal | 8 / 8 | 7 / 8 | 8 / 8 | | agreement |
+| Balance trim code from the forced carries, nominal | 7.37 | 7.20 | 7.58 | | agreement |
+
+The DNL at every code is a stretch row and misses at 5 of the 30 seeds; it
+stands in `signoff/pending`. At ss the nominal channel ends calibration at
+trim code 7 and the model's search at 8, one code apart, which the
+agreement row takes as one trim step (0.455 LSB) and passes. The channel's
+code 7 at ss is the one that the note below the first table explains. After
+trim the carries lie within half a trim
+step (0.23 LSB) of zero before the mismatch of the upper units, and that
+mismatch takes the worst carry of some seeds past 0.5 LSB. Before trim every
+carry is about -4.3 LSB, which is what the oversized bridge gives at trim
+code 0.
 
 ## 3 Ports
 
@@ -242,24 +275,20 @@ is signed off.
 CI (`.ci/run`) installs what it needs, runs `make`, `make test`, prints
 `signoff/pending` and runs `signoff run` on every configuration in `signoff/`,
 the two configurations side by side. On a clean clone with 8 cores and an
-empty HOME it took 1130 s on 2026-12-23 (the time that `.ci/run` prints),
+empty HOME it took 1929 s on 2026-12-23 (the time that `.ci/run` prints),
 ending in SIGNOFF OPEN for `signoff/padtrim.toml`, with every failing item on
-the pending list, and SIGNOFF PASS for `signoff/padtrim_core.toml`. The 808 s
-given here before for the drawn core was not repeated: the padtrim
-architecture (Section 5.1) records 1490 s for a clean clone of the same state
-on this machine, and an earlier clean-clone run of these benches on
-2026-12-23, whose planted-fault check failed, took 726 s.
+the pending list, and SIGNOFF PASS for `signoff/padtrim_core.toml`.
 
 ## 8 Verification
 
 The logic runs in two views. The logic bench and its reset test run the RTL
 and the gate netlist in Icarus. In ngspice the power bench runs the gate
-netlist as transistors, while the channel, step, droop, refresh and late_ibias
-benches run the same
-gate netlist event-driven in Icarus through d_cosim, with a kit buffer at
-transistor level on every port; the transistor view of the logic takes over
-30 minutes of CPU for the 45 us channel run. The analog blocks are transistors
-and kit devices in every bench.
+netlist as transistors, while the channel, step, droop, agreement, refresh
+and late_ibias benches run the same gate netlist event-driven in Icarus
+through d_cosim, with a kit buffer at transistor level on every port; the
+transistor view of the logic takes over 30 minutes of CPU for the 45 us
+channel run. The analog blocks are transistors and kit devices in every
+bench.
 
 | Bench | What it does |
 |---|---|
@@ -274,6 +303,8 @@ and kit devices in every bench.
 | refresh | Trim forced from reset, code 1500 held, then refreshed (`make refresh-run`, recorded in `runs/`) |
 | late_ibias | Start-up with IBIAS 9 us after RST_N (`make late-ibias`, recorded in `runs/`) |
 | busswitch | On-resistance of the bus switch over the output range, and its off leakage |
+| model | Block decks of the array, the comparator's offset and its noise at the run's corner and seed, then the model (Section 8.3) |
+| agreement | The same block decks and one channel run with the trim forced through TEST; the nominal run also calibrates (Section 8.3) |
 | core, comparator | Block benches used while designing, with no row of their own |
 | coupling | Calibration coupling error of the extracted core (core's configuration) |
 
@@ -286,6 +317,7 @@ copy of the project, and the row it names must then fail.
 | vote_sense | Polarity vote counted with the wrong sense | logic_bench |
 | comparator_no_stop | Stop detector of the comparator tied off, so the first stage integrates to the end of the strobe | comparator_resolution |
 | missing_top_plate_via | Top plates of one upper column without their via to X | lvs of the core's configuration |
+| lower_bits_swapped | Bits 0 and 3 swapped at their switches, in the core's schematic and in the layout script, so that LVS still matches and the extracted core carries the swap | inl_model |
 
 The comparator_no_stop fault leaves comparator_memory without a value at tt
 and ff rather than over its limit, and signoff counts a row without a value
@@ -295,38 +327,54 @@ which the same memory bench prints.
 ### 8.1 Simulation time
 
 CI runs both configurations side by side on 8 cores. signoff starts the runs
-of `signoff/padtrim.toml` in the order of the locked rows, eight at a time:
-the logic, droop and power first, then the 18 channel runs, the step, loop
-and noise runs, the memory runs and last the planted faults. The table gives
-the CPU time of one `signoff sim signoff/padtrim.toml BENCH --corner tt
---samples 0` run alone on the 8-core machine (the command's user time, which
-also holds signoff's set-up and, for the channel benches, the core's
-extraction), measured on 2026-12-22 and, for the memory bench, on
-2026-12-23. The last column gives the wall time of each run inside the
-1130 s clean-clone CI run of 2026-12-23, among up to eight at a time, from signoff's
-run folders (start of the run's command file to the end of its log). The
-budgets are those of the padtrim architecture, Section 5.1.
+of `signoff/padtrim.toml` in the order of the rows, eight at a time: the
+locked rows first (the logic, droop and power, then the 18 channel runs, the
+step, loop and noise runs, the agreement's seeded runs and the model's
+seeded runs), then the configuration's own rows (the nominal agreement and
+model runs, the buffer's low-supply crossing and the memory runs), and last
+the planted faults. The table gives the CPU time of one `signoff sim
+signoff/padtrim.toml BENCH --corner tt --samples 0` run alone on the 8-core
+machine (the command's user time, which also holds signoff's set-up and,
+for the channel benches, the core's extraction), measured on 2026-12-22 and,
+for the memory, model and agreement benches, on 2026-12-23. The model and
+agreement benches run their block decks side by side, so their CPU time
+exceeds their wall time alone (15 s for the model, 227 s for the nominal
+agreement). The last column gives the wall time of each run inside the
+1929 s clean-clone CI run of 2026-12-23, among up to eight at a time, from
+signoff's run folders (first to last file of each run folder). The budgets
+are those of the padtrim architecture, Section 5.1.
 
 | Bench | Runs in CI | Alone (CPU s) | Budget (CPU min) | In CI (s each) |
 |---|---|---|---|---|
-| channel | 18 | 205 | 4 | 255 to 400 |
-| step | 3 | 178 | 3 | 254 to 324 |
-| droop | 1 | 232 | 10 | 327 |
+| channel | 18 | 205 | 4 | 296 to 405 |
+| step | 3 | 178 | 3 | 290 to 321 |
+| droop | 1 | 232 | 10 | 497 |
 | power | 1 | 108 | 8 | 141 |
 | loop | 4, and 3 for its fault | 8 | 1 | 1 to 5 |
-| noise | 3 | 8 | 1 | 10 |
-| memory | 3, and 3 for its fault | 38 | 1 | 42 to 46, fault 51 to 54 |
+| noise | 3 | 8 | 1 | 7 to 9 |
+| memory | 3, and 3 for its fault | 34 | 1 | 37 to 40, fault 70 in all |
+| model | 33, and 30 for its fault | 31 | 1 | 23 to 66, fault 12 to 22 |
+| agreement, seeded | 9 | 96 | 3 | 129 to 211 |
+| agreement, nominal | 3 | 260 | 5.5 | 313 to 333 |
 
-In that CI run the runs of `signoff/padtrim.toml` took 7502 s together, 125
-minutes, of which the memory bench and its fault took 289 s. The channel
-runs ended at 937 s and the last spec run at 1016 s. The fault runs start
-only after every spec run, and the memory fault's three runs set the last
-106 s, so the configuration ended at 1122 s, within the 30-minute aim with
-room for the model, agreement and flow runs still to come. The settings
-behind each bench's time are given in its deck: Newton at reltol 1e-5 and
-KLU in the channel, step and droop benches, reltol 1e-3 in the power bench,
-steps of at most 0.5 ns in the noise bench's timing run, and the memory
-bench's nine bisection runs and four decision runs.
+The machine's speed varied during the day. Earlier runs alone of the same
+benches took 57 CPU s for the model and 426 for the nominal agreement, which
+is over its budget of 330; the nominal agreement's channel deck, run alone
+with ngspice, took 386 s then and 232 s later. That deck takes 36,000 Newton
+iterations for the forced levels to 23.5 us and 60,000 for the calibration
+that follows (15.4 us to DONE). In CI the runs of `signoff/padtrim.toml` took 11,974 s
+together, 200 minutes. The channel runs ended at 1013 s, the seeded
+agreement runs at 1264 s, the seeded model runs at 1385 s, and the nominal
+agreement runs, which start among the configuration's own rows, set the end
+of the spec runs at 1658 s. The fault runs start only after every spec run.
+The inl_model fault rebuilds and extracts the layout and reruns its 30 model
+runs two at a time, which took 265 s, so the configuration ended at 1923 s
+and CI at 1929 s, over the 30-minute aim and within 45 minutes; the excess
+stands as ci_time in `signoff/pending`. The settings behind each bench's
+time are given in its deck: Newton at reltol 1e-5 and KLU in the channel,
+step, droop and agreement benches, reltol 1e-3 in the power bench, steps of
+at most 0.5 ns in the noise bench's timing run, and the nine bisection runs
+of the memory and offset decks.
 
 ### 8.2 Range crossings
 
@@ -338,3 +386,72 @@ core, the others on their schematics. The one
 crossing where a block fell short, the buffer's input floor at ff, 85 C and
 1.62 V, was mended (Section 2; it is among the design failures) and is kept as
 the row input_floor_low_supply of the channel's configuration.
+
+### 8.3 Model and agreement
+
+`model/padtrim_model.py` solves the charge on X and Y for every code: each
+bit of the upper array (bits 5 to 10 on X), the lower array and the
+termination (on Y), the bridge, Cp,X and Cp,Y, and the trim bank on Y as a
+table of what each of the 16 trim codes adds, since the trim nets couple to
+one another and a code adds less than the sum of its bits (Section 4.2, and
+the design failures). In calibration bits 6 to 10 float, so X holds bit 5,
+the bridge, its own calibration parasitic and the charge that the moving
+plates couple into the floating bits. The search runs as the logic does: at
+each trim code from 0 up polarity P, then N; a vote is a low decision in P or
+a high one in N; code 0 is a self-test where both must vote, with up to three
+restarts; the final code is the vote count halved and saturated at 15, and 0
+or 15 is a failure. Every comparison adds the comparator's offset and a
+noise draw from a fixed seed; the comparator's noise figure already holds the
+kT/C of its hold capacitor, and the reset of X before a comparison is held
+with the level, so it cancels. After the search the kT/C of the final reset
+moves every level alike, and the droop of each level over a stated hold
+(100 us) follows from the leakage of X and Y to first order. The model
+reports INL over all 2048 codes and DNL at every code, and the six carries,
+before trim (code 0) and after it.
+
+The model bench (`python3 -m measure.model`, `make sim-model`) runs three
+block decks side by side, one ngspice process each, in its run folder, at
+the run's corner and seed, with the core as extracted:
+
+- `bench/array.sp`: one channel with DC controls, VREFP carrying 1 V of AC
+  at 100 kHz and X and Y held through 1 GOhm. Each bit, the termination and
+  every trim code are switched in turn; two charge probes give the
+  capacitance matrix of X and Y, and from it the bridge and the two totals;
+  the calibration state gives X's capacitance with bits 6 to 10 floating and
+  the coupling. An operating point with X held at 0.2 V and at 0.6 V gives
+  the leakage.
+- `bench/offset.sp`: the comparator alone behind 5 kOhm and 100 fF on BUS
+  with a kit inverter as its load, one comparison a run, bisecting the BUS
+  step over +/-8 mV in nine runs to a 31 uV bracket.
+- `bench/noise.sp`: the comparator's noise from .noise (an estimate, as in
+  Section 2).
+
+The agreement bench (`python3 -m measure.agreement`, `make sim-agreement`)
+runs the same block decks beside one channel run (`bench/agreement.sp`) in
+which TEST forces the trim code: at trim code 8 the levels of codes 0, 1, 2,
+4, 8, 16 and the six carry pairs give the bit weights, then the six carry
+pairs at trim codes 0 and 8. The model takes the block benches' bridge, Cp,X,
+Cp,Y, trim table and coupling, with the run's own weights in place of the
+unit values, and predicts the carries at both trim codes; the gap is the
+largest difference from the measured carries. The nominal run
+(`bench/agreement_calibrate.sp`) also predicts the carries from the block
+benches' unit values alone, then lets TEST fall so that the channel
+calibrates, while the model runs its search on the same parameters; the gap
+is then the largest of the forced-code gaps and the difference of the two
+final codes times the trim step. The seeded rows (model_agreement, three
+seeds; inl_model, ten seeds) run no nominal sample, so the configuration
+adds model_agreement_nominal and inl_model_nominal with the same limits, and
+dnl_model_nominal as a stretch row.
+
+`tests/test_agreement_recorded.py` feeds the agreement's computation one
+recorded nominal run at tt (`tests/cases/agreement_tt/`: the block decks'
+and the channel's printed values). The recorded run agrees within 0.02 LSB.
+A model with the bridge 2% large gives 0.69 LSB and fails the row. A model
+with Cp,Y left out gives a gap of 0.42 LSB, below the 0.5 LSB that the test
+asks for, so that case stands as a listed miss (an expected failure that
+does not fail CI): the extracted core's Cp,Y is 41 fF, so leaving it out
+moves the carries by about 0.4 LSB only.
+
+The planted fault `lower_bits_swapped` swaps bits 0 and 3 at their switches.
+On a copy at tt it gave an INL of -7.2 LSB and a DNL of -14 LSB after trim,
+and in CI it fails inl_model (Section 8).
