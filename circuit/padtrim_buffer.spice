@@ -41,7 +41,7 @@ xno   o1    d1    VSS  VSS sky130_fd_pr__nfet_01v8 w=28 l=1 ad=8.12 as=8.12 pd=5
 * Second stage
 * ----------------------------------------------------------------------------
 
-* common source, eight mirror units for 40 uA, gm2 near 0.7 mS
+* common source, sixteen mirror units for 80 uA, gm2 near 1.4 mS
 xn21  OUT   o1    VSS  VSS sky130_fd_pr__nfet_01v8 w=28 l=1 ad=8.12 as=8.12 pd=56.58 ps=56.58
 xn22  OUT   o1    VSS  VSS sky130_fd_pr__nfet_01v8 w=28 l=1 ad=8.12 as=8.12 pd=56.58 ps=56.58
 xn23  OUT   o1    VSS  VSS sky130_fd_pr__nfet_01v8 w=28 l=1 ad=8.12 as=8.12 pd=56.58 ps=56.58
@@ -50,8 +50,19 @@ xn25  OUT   o1    VSS  VSS sky130_fd_pr__nfet_01v8 w=28 l=1 ad=8.12 as=8.12 pd=5
 xn26  OUT   o1    VSS  VSS sky130_fd_pr__nfet_01v8 w=28 l=1 ad=8.12 as=8.12 pd=56.58 ps=56.58
 xn27  OUT   o1    VSS  VSS sky130_fd_pr__nfet_01v8 w=28 l=1 ad=8.12 as=8.12 pd=56.58 ps=56.58
 xn28  OUT   o1    VSS  VSS sky130_fd_pr__nfet_01v8 w=28 l=1 ad=8.12 as=8.12 pd=56.58 ps=56.58
+xn29  OUT   o1    VSS  VSS sky130_fd_pr__nfet_01v8 w=28 l=1 ad=8.12 as=8.12 pd=56.58 ps=56.58
+xn210 OUT   o1    VSS  VSS sky130_fd_pr__nfet_01v8 w=28 l=1 ad=8.12 as=8.12 pd=56.58 ps=56.58
+xn211 OUT   o1    VSS  VSS sky130_fd_pr__nfet_01v8 w=28 l=1 ad=8.12 as=8.12 pd=56.58 ps=56.58
+xn212 OUT   o1    VSS  VSS sky130_fd_pr__nfet_01v8 w=28 l=1 ad=8.12 as=8.12 pd=56.58 ps=56.58
+xn213 OUT   o1    VSS  VSS sky130_fd_pr__nfet_01v8 w=28 l=1 ad=8.12 as=8.12 pd=56.58 ps=56.58
+xn214 OUT   o1    VSS  VSS sky130_fd_pr__nfet_01v8 w=28 l=1 ad=8.12 as=8.12 pd=56.58 ps=56.58
+xn215 OUT   o1    VSS  VSS sky130_fd_pr__nfet_01v8 w=28 l=1 ad=8.12 as=8.12 pd=56.58 ps=56.58
+xn216 OUT   o1    VSS  VSS sky130_fd_pr__nfet_01v8 w=28 l=1 ad=8.12 as=8.12 pd=56.58 ps=56.58
 
-* current source, eight units for 40 uA
+* Current source, sixteen units for 80 uA. It must charge the 5 pF line
+* faster than the first stage slews Cc (10 V/us). With eight units it did
+* not, the first stage pulled o1 below its operating point, and OUT overshot
+* the full-scale step up by 17% at tt and 24% at ff.
 xp21  OUT   bp    VDD  VDD sky130_fd_pr__pfet_01v8 w=8  l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xp22  OUT   bp    VDD  VDD sky130_fd_pr__pfet_01v8 w=8  l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xp23  OUT   bp    VDD  VDD sky130_fd_pr__pfet_01v8 w=8  l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -60,6 +71,14 @@ xp25  OUT   bp    VDD  VDD sky130_fd_pr__pfet_01v8 w=8  l=1 ad=2.32 as=2.32 pd=1
 xp26  OUT   bp    VDD  VDD sky130_fd_pr__pfet_01v8 w=8  l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xp27  OUT   bp    VDD  VDD sky130_fd_pr__pfet_01v8 w=8  l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xp28  OUT   bp    VDD  VDD sky130_fd_pr__pfet_01v8 w=8  l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xp29  OUT   bp    VDD  VDD sky130_fd_pr__pfet_01v8 w=8  l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xp210 OUT   bp    VDD  VDD sky130_fd_pr__pfet_01v8 w=8  l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xp211 OUT   bp    VDD  VDD sky130_fd_pr__pfet_01v8 w=8  l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xp212 OUT   bp    VDD  VDD sky130_fd_pr__pfet_01v8 w=8  l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xp213 OUT   bp    VDD  VDD sky130_fd_pr__pfet_01v8 w=8  l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xp214 OUT   bp    VDD  VDD sky130_fd_pr__pfet_01v8 w=8  l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xp215 OUT   bp    VDD  VDD sky130_fd_pr__pfet_01v8 w=8  l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xp216 OUT   bp    VDD  VDD sky130_fd_pr__pfet_01v8 w=8  l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * ----------------------------------------------------------------------------
 * Compensation

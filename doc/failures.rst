@@ -251,3 +251,42 @@ the block, what was seen, its cause and the fix now in the design.
        and dnl_model_nominal (stretch) with the same limits. In the next
        clean-clone run the nominal agreement gap was 0.019, 0.455 and
        0.060 LSB at tt, ss and ff.
+   * - padtrim_buffer
+     - OUT overshot the full-scale step up by 0.135 V (17% of the step)
+       at tt, 0.086 V at ss and 0.189 V at ff, and the return from a
+       refresh at ff by 0.26 V. The step down did not overshoot. Step
+       and refresh benches, ``signoff sim``, extracted core.
+     - Eight 40 uA source units charged the 5 pF line at about 5.3 V/us
+       (20% to 80% of the step), below the 10 V/us at which the first
+       stage slews Cc. In a transient of the buffer alone the first stage
+       pulled o1 from 0.56 V to 0.32 V at tt, which cut the second stage
+       off, and OUT kept rising until o1 was back.
+     - Both second-stage devices are sixteen units (80 uA), so the line
+       is charged faster than Cc slews, and o1 falls by only 56 mV at
+       tt in the same transient. The step bench read no overshoot at any corner,
+       slew of 7.3 V/us up at tt and settling of 290/290, 350/340 and
+       200/240 ns at tt, ss and ff. The loop bench read 86.0, 93.2 and
+       77.6 degrees of phase margin and unchanged input range and
+       output noise. The buffer draws 40 uA more. The refresh bench runs
+       in test mode, where OUT also drives BUS and ATEST through the bus
+       switch, and there the return from a refresh at ff still overshoots
+       by 0.058 V.
+   * - padtrim_buffer
+     - Cc raised from 1.0 pF to 1.29, 1.51 and 1.74 pF left 14%, 7.7%
+       and 2.3% overshoot at ff in the transient of the buffer alone.
+       With 1.74 pF the loop crossover fell from 5.9 MHz to 3.6 MHz and
+       the steps settled in up to 537 ns at ss.
+     - The first stage then slews Cc more slowly than the output stage
+       can follow, at the cost of a proportionally slower loop.
+     - Not taken. A crossover of 3.5 MHz at ss is a closed-loop time
+       constant of about 45 ns, over the 40 ns that every settling of X
+       in calibration is budgeted for.
+   * - padtrim_buffer
+     - Second stages of twelve and fourteen units left 6.2% and 2.2%
+       overshoot at ff in the transient of the buffer alone. Twelve units
+       with Cc at 1.29 pF left none, settled in up to 425 ns at ss and
+       lowered the crossover to 4.8 MHz.
+     - The same race between the two stages, which is closest at ff.
+     - Not taken. Fourteen units leave little margin at ff for mismatch,
+       and the twelve-unit variant saves 20 uA only by slowing the loop
+       by a fifth, which every settling of X in calibration would follow.

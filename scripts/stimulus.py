@@ -182,10 +182,10 @@ def droop_schedule():
 
 
 def refresh_schedule():
-    """Forced trim from reset, endpoints, a code held, then a refresh of it."""
+    """Forced trim from reset, code 0, then full scale held, refreshed and held 20 us."""
     events = force_trim(0.0, 8)
-    events += write(6e-6, 0) + write(8e-6, 2047) + write(10e-6, 1500) + refresh(13e-6)
-    return events, 16e-6
+    events += write(6e-6, 0) + write(8e-6, 2047) + refresh(11e-6)
+    return events, 34.5e-6
 
 
 def agreement_schedule():

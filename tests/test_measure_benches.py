@@ -6,7 +6,7 @@ import math
 
 import pytest
 
-from measure import droop, power, refresh, step
+from measure import droop, power, step
 from measure.runlog import MeasureError
 
 DONE = 20e-6
@@ -89,6 +89,74 @@ def test_step_before_calibration_done_fails():
         step.figures(values, times, levels)
 
 
+def slewed_steps(slew_up, slew_down, over_up, over_down, tau=40e-9, dt=1e-9):
+    """Linear ramps at known rates past the final level, then first-order returns to it."""
+    times, levels = [], []
+    peak_up, peak_down = HIGH + over_up, LOW - over_down
+    ramp_up = (peak_up - LOW) / slew_up
+    ramp_down = (HIGH - peak_down) / slew_down
+    time = UP - 2e-6
+    while time <= DOWN + 2e-6:
+        if time < UP:
+            level = LOW
+        elif time < UP + ramp_up:
+            level = LOW + slew_up * (time - UP)
+        elif time < DOWN:
+            level = HIGH + over_up * math.exp(-(time - UP - ramp_up) / tau)
+        elif time < DOWN + ramp_down:
+            level = HIGH - slew_down * (time - DOWN)
+        else:
+            level = LOW - over_down * math.exp(-(time - DOWN - ramp_down) / tau)
+        times.append(time)
+        levels.append(level)
+        time += dt
+    return times, levels
+
+
+def test_overshoot_and_slew_of_each_step():
+    times, levels = slewed_steps(4.4e6, 8.0e6, 0.12, 0.03)
+    lines = dict(step.figures(step_values(), times, levels))
+    assert lines["overshoot_up_v"] == pytest.approx(0.12, rel=0.01)
+    assert lines["overshoot_up_pct"] == pytest.approx(15.0, rel=0.01)
+    assert lines["overshoot_down_v"] == pytest.approx(0.03, rel=0.01)
+    assert lines["overshoot_down_pct"] == pytest.approx(3.75, rel=0.01)
+    assert lines["slew_up_v_per_us"] == pytest.approx(4.4, rel=0.01)
+    assert lines["slew_down_v_per_us"] == pytest.approx(8.0, rel=0.01)
+
+
+def test_overshoot_directions_not_swapped():
+    times, levels = slewed_steps(8.0e6, 4.4e6, 0.01, 0.08)
+    lines = dict(step.figures(step_values(), times, levels))
+    assert lines["overshoot_up_v"] == pytest.approx(0.01, abs=0.5e-3)
+    assert lines["overshoot_down_v"] == pytest.approx(0.08, rel=0.01)
+    assert lines["slew_up_v_per_us"] == pytest.approx(8.0, rel=0.01)
+    assert lines["slew_down_v_per_us"] == pytest.approx(4.4, rel=0.01)
+
+
+def test_first_order_steps_do_not_overshoot():
+    # An approach from the starting side reads as no overshoot, never as one
+    times, levels = exponential_steps(50e-9, 30e-9)
+    lines = dict(step.figures(step_values(), times, levels))
+    assert -LSB < lines["overshoot_up_v"] < 1e-12
+    assert -LSB < lines["overshoot_down_v"] < 1e-12
+    # 20% to 80% of a first-order edge takes tau ln 4
+    assert lines["slew_up_v_per_us"] == pytest.approx(0.6 * 0.8 / (0.05 * math.log(4)), rel=0.01)
+    assert lines["slew_down_v_per_us"] == pytest.approx(0.6 * 0.8 / (0.03 * math.log(4)), rel=0.01)
+
+
+def test_step_down_before_the_step_up_settled_fails():
+    times, levels = exponential_steps(50e-9, 30e-9)
+    with pytest.raises(MeasureError):
+        step.figures(step_values(t_step_down=UP + 1.0e-6), times, levels)
+
+
+def test_step_that_never_moves_fails():
+    times = [UP - 2e-6 + index * 1e-9 for index in range(6000)]
+    levels = [LOW] * len(times)
+    with pytest.raises(MeasureError):
+        step.figures(step_values(), times, levels)
+
+
 def test_garbled_waveform_fails(tmp_path):
     path = tmp_path / "step_out.txt"
     path.write_text(" 1e-6 0.4\n 2e-6 abc\n")
@@ -149,27 +217,3 @@ def test_droop_missing_endpoint_fails():
     del values["level_2047"]
     with pytest.raises(MeasureError):
         droop.figures(values)
-
-
-def refresh_values(before_code=1500.0, after_code=1500.0):
-    return {"level_0": LOW, "level_2047": HIGH, "held_before": LOW + before_code * LSB,
-            "held_after": LOW + after_code * LSB, "held_code": 1500}
-
-
-def test_refresh_step_sign_and_size():
-    assert dict(refresh.figures(refresh_values(1500.0, 1500.4)))["refresh_step_lsb"] == pytest.approx(0.4)
-    assert dict(refresh.figures(refresh_values(1500.3, 1500.0)))["refresh_step_lsb"] == pytest.approx(-0.3)
-
-
-def test_refresh_rejects_output_off_its_code():
-    with pytest.raises(MeasureError):
-        refresh.figures(refresh_values(after_code=0.0))
-    with pytest.raises(MeasureError):
-        refresh.figures(refresh_values(before_code=200.0))
-
-
-def test_refresh_missing_level_fails():
-    values = refresh_values()
-    del values["held_after"]
-    with pytest.raises(MeasureError):
-        refresh.figures(values)
