@@ -156,6 +156,32 @@ crossings: logic layout
 	$(PYTHON) scripts/crossings.py --output runs/crossings.txt
 
 # ----------------------------------------------------------------------------
+# Datasheet plots, generated at tt and committed with scripts/plots.py
+# ----------------------------------------------------------------------------
+
+PLOTS_DIR := $(BUILD)/plots
+
+# The benches run one after another, one ngspice process at a time. The noise,
+# loop and calibration plots rerun a copy of the bench's deck with a wrdata
+# added, and the noise plot also writes the spectra that the tester's tests
+# read.
+.PHONY: plots
+plots: logic layout
+	@mkdir -p $(PLOTS_DIR)
+	$(PYTHON) scripts/plots.py linearity --out doc/linearity.png
+	signoff sim $(CONFIG) noise --corner tt,ff --samples 0 -j 1 --out $(PLOTS_DIR)/noise
+	$(PYTHON) scripts/plots.py noise --run $(PLOTS_DIR)/noise/spec/noise/tt --run $(PLOTS_DIR)/noise/spec/noise/ff \
+	    --work $(PLOTS_DIR)/noise_copy --record tests/cases/tester --out doc/noise.png
+	signoff sim $(CONFIG) loop --corner tt --samples 0 --out $(PLOTS_DIR)/loop
+	$(PYTHON) scripts/plots.py loop --run $(PLOTS_DIR)/loop/spec/loop/tt \
+	    --work $(PLOTS_DIR)/loop_copy --out doc/loop.png
+	signoff sim $(CONFIG) step --corner tt --samples 0 --out $(PLOTS_DIR)/step
+	$(PYTHON) scripts/plots.py step --run $(PLOTS_DIR)/step/spec/step/tt --out doc/step.png
+	signoff sim $(CONFIG) channel --corner tt --samples 0 --out $(PLOTS_DIR)/channel
+	$(PYTHON) scripts/plots.py calibration --run $(PLOTS_DIR)/channel/spec/channel/tt \
+	    --work $(PLOTS_DIR)/calibration_copy --out doc/calibration.png
+
+# ----------------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------------
 
