@@ -182,8 +182,7 @@ simulated, gave four more cases. Each is given with what was done.
 ==============
 
 A third reading, of the drawn core's plan, the model, the agreement and the
-simulation time, gave five cases. Each is given with what was done; T4
-comes with the datasheet and stands in ``signoff/pending`` until then.
+simulation time, gave five cases. Each is given with what was done.
 
 .. list-table::
    :header-rows: 1
@@ -236,8 +235,11 @@ comes with the datasheet and stands in ``signoff/pending`` until then.
      - The refresh bench measures the excursion and its duration; the
        interval follows from the leakage at ff and 85 C with a margin of
        two.
-     - Not built yet: the refresh bench measures levels before and after
-       only (pending as refresh_excursion).
+     - The refresh bench, a recorded run at ff (``make refresh-run``,
+       ``runs/refresh_ff.txt``, extracted core): OUT falls 0.782 V for
+       1240 ns from the edge that takes REFRESH, and the drift of 0.52
+       LSB/ms over the run's own 20 us hold gives an interval of 955 us.
+       It is not a CI row, because CI is over its 30-minute aim.
    * - T5
      - Kit standard cells bring pfet_01v8_hvt, which the specification
        does not list.
