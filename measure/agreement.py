@@ -7,7 +7,7 @@ import sys
 
 from measure import dac, forced, spice
 from measure.model import block_parameters, block_runs
-from measure.runlog import MeasureError
+from measure.runlog import run_post
 from model import agreement
 
 FORCED_DECK = "bench/agreement.sp"
@@ -35,23 +35,20 @@ def figures(result, channel_code):
     return lines
 
 
+def measured():
+    calibrates = nominal()
+    runs = block_runs(comparator_too=calibrates)
+    runs["channel"] = (CALIBRATING_DECK if calibrates else FORCED_DECK, {"timeout": 3600})
+    values = spice.run_side_by_side(runs)
+    array, comparator, _ = block_parameters(values, comparator_too=calibrates)
+    levels = forced.forced_levels(values["channel"])
+    channel_code = forced.calibrated_code(values["channel"]) if calibrates else None
+    result = agreement.figures(levels, array, comparator, channel_code, calibrates)
+    return figures(result, channel_code)
+
+
 def main():
-    try:
-        calibrates = nominal()
-        runs = block_runs(comparator_too=calibrates)
-        runs["channel"] = (CALIBRATING_DECK if calibrates else FORCED_DECK, {"timeout": 3600})
-        values = spice.run_side_by_side(runs)
-        array, comparator, _ = block_parameters(values, comparator_too=calibrates)
-        levels = forced.forced_levels(values["channel"])
-        channel_code = forced.calibrated_code(values["channel"]) if calibrates else None
-        result = agreement.figures(levels, array, comparator, channel_code, calibrates)
-        lines = figures(result, channel_code)
-    except (MeasureError, ValueError) as failure:
-        print(f"agreement bench failed: {failure}", file=sys.stderr)
-        return 1
-    for name, value in lines:
-        print(f"{name} = {value:.6g}")
-    return 0
+    return run_post("agreement", measured)
 
 
 if __name__ == "__main__":

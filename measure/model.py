@@ -6,7 +6,7 @@ import os
 import sys
 
 from measure import blocks, spice
-from measure.runlog import MeasureError
+from measure.runlog import run_post
 from model import padtrim_model
 
 ARRAY_DECK = "bench/array.sp"
@@ -72,16 +72,13 @@ def figures(array, comparator, leakage, seed_value):
     return lines
 
 
+def measured():
+    array, comparator, leakage = block_parameters(spice.run_side_by_side(block_runs()))
+    return figures(array, comparator, leakage, seed())
+
+
 def main():
-    try:
-        array, comparator, leakage = block_parameters(spice.run_side_by_side(block_runs()))
-        lines = figures(array, comparator, leakage, seed())
-    except (MeasureError, ValueError) as failure:
-        print(f"model bench failed: {failure}", file=sys.stderr)
-        return 1
-    for name, value in lines:
-        print(f"{name} = {value:.6g}")
-    return 0
+    return run_post("model", measured)
 
 
 if __name__ == "__main__":

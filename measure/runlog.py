@@ -56,7 +56,7 @@ def run_post(bench, compute):
     """Print the figures that compute returns, or fail with the reason."""
     try:
         lines = compute()
-    except MeasureError as error:
+    except (MeasureError, ValueError) as error:
         print(f"{bench} measurement failed: {error}", file=sys.stderr)
         return 1
     for name, value in lines:
