@@ -99,7 +99,7 @@ that test or run is not built yet, the entry says so and the item stands in
      - The agreement bench: ``bench/agreement.sp`` gives the weights at
        trim code 8 and the carries at trim codes 0 and 8 in one run, and
        the block decks of the same corner and seed give the rest. Row
-       model_agreement, three seeds at each corner: 0.018 to 0.141 LSB
+       model_agreement, three seeds at each corner: 0.018 to 0.217 LSB
        (clean-clone sign-off run of 2026-12-23, extracted core).
    * - R9
      - The top-plate parasitic makes full scale about 1.174 V; a bench
@@ -122,7 +122,7 @@ that test or run is not built yet, the entry says so and the item stands in
      - Minor
      - The droop bench forces the trim code through TEST from reset and
        skips calibration.
-     - The droop bench; CI run time in the README.
+     - The droop bench; CI run time in the datasheet.
 
 2 Second review
 ===============
@@ -174,8 +174,8 @@ simulated, gave four more cases. Each is given with what was done.
      - The nominal agreement run predicts the carries from the block
        benches' unit values alone as well, and its figure is the larger
        gap; row model_agreement_nominal of the configuration at each
-       corner, since the seeded row runs no nominal sample: 0.019, 0.455
-       and 0.060 LSB at tt, ss and ff (clean-clone sign-off run of
+       corner, since the seeded row runs no nominal sample: 0.020, 0.455
+       and 0.158 LSB at tt, ss and ff (clean-clone sign-off run of
        2026-12-23, extracted core).
 
 3 Third review
@@ -223,9 +223,9 @@ simulation time, gave five cases. Each is given with what was done.
      - Budgets per run, measured alone; benches brought to them without
        changing their codes or windows; the configurations run side by
        side in CI.
-     - The CPU table and the CI time in the README, and the time that
-       ``.ci/run`` prints (1929 s on a clean clone on 2026-12-23 with the
-       model and agreement benches in, over the 30-minute aim and within
+     - The CPU table and the CI time in the datasheet, and the time that
+       ``.ci/run`` prints (1949 s on a clean clone on 2026-12-23 with the
+       model, agreement and flow benches in, over the 30-minute aim and within
        45 minutes, and listed as ci_time in ``signoff/pending``). signoff
        starts the locked rows in their order and a configuration's own
        rows after them.
@@ -313,10 +313,11 @@ given with what was done.
        start first; the memory bench is budgeted from a whole CI run,
        counting its fault runs.
      - The CI time printed by ``.ci/run`` and the CPU table in the
-       README, from the clean-clone run named there (1929 s). The model
-       bench takes 23 to 66 s a run in CI and its fault's 30 reruns on
-       the rebuilt, extracted layout 265 s; the agreement runs take 129
-       to 211 s, and the nominal ones 313 to 333 s.
+       datasheet, from the clean-clone run named there (1949 s). The flow
+       ends at 238 s, first of the long runs. The model bench takes 20
+       to 64 s a run in CI and its fault's 30 reruns on the rebuilt,
+       extracted layout 281 s; the agreement runs take 142 to 209 s, and
+       the nominal ones 305 to 323 s.
    * - C5
      - Forced-code agreement cannot see a fault of the search, such as
        the code-6 result of C1.
@@ -337,5 +338,13 @@ given with what was done.
      - ATEST windows on differences of back-to-back readings with a
        stated averaging and hold time; COMP_OUT judged by the majority of
        an odd number of repeats; final code within one code of the model.
-     - Not built yet: tester_atest_windows stands in ``signoff/pending``
-       with these rules.
+     - ``tester/procedure.py`` and its tests: windows on the difference
+       of two 20 us readings 22.25 us apart after one refresh, each
+       tolerance the model's seeded spread plus the droop over the 46.25
+       us hold plus four standard deviations of the output noise through
+       the filter of one difference (from the noise bench's spectrum at
+       ff); the majority of three COMP_OUT repeats; a final code within
+       one code of the model's search. The tests fail a window of the
+       wrong sign, a doubled reading and a missing read, pass a part one
+       code from the model and fail one two codes away. The recorded
+       forced-trim run at tt passes every window.
