@@ -600,7 +600,9 @@ the spec runs at 1661 s. The fault runs start only after every spec run.
 The inl_model fault rebuilds and extracts the layout and reruns its 30 model
 runs two at a time, which took 281 s, so the configuration ended at 1943 s
 and CI at 1949 s, over the 30-minute aim and within 45 minutes. The excess
-stands as ci_time in ``signoff/pending``. The settings behind each bench's
+stands as ci_time in ``signoff/pending``. The next clean-clone run, on the
+same benches and circuits, took 1783 s (spec runs 1478 s, faults 299 s),
+within the aim, and gave the same figures. The settings behind each bench's
 time are given in its deck: Newton at reltol 1e-5 and KLU in the channel,
 step, droop, agreement and refresh benches, reltol 1e-3 in the power bench,
 steps of at most 0.5 ns in the noise bench's timing run, and the nine

@@ -224,8 +224,9 @@ simulation time, gave five cases. Each is given with what was done.
        changing their codes or windows; the configurations run side by
        side in CI.
      - The CPU table and the CI time in the datasheet, and the time that
-       ``.ci/run`` prints (1949 s on a clean clone on 2026-12-23 with the
-       model, agreement and flow benches in, over the 30-minute aim and within
+       ``.ci/run`` prints (1949 s, and 1783 s in the next run of the same
+       benches, on a clean clone on 2026-12-23 with the model, agreement
+       and flow benches in, over the 30-minute aim and within
        45 minutes, and listed as ci_time in ``signoff/pending``). signoff
        starts the locked rows in their order and a configuration's own
        rows after them.

@@ -162,8 +162,11 @@ is signed off.
 CI (`.ci/run`) installs what it needs, runs `make`, `make test`, prints
 `signoff/pending` and runs `signoff run` on every configuration in `signoff/`,
 the two configurations side by side. On a clean clone with 8 cores and an
-empty HOME it took 1949 s on 2026-12-23 (the time that `.ci/run` prints),
-ending in SIGNOFF PASS for both configurations.
+empty HOME it took 1783 s on 2026-12-23 (the time that `.ci/run` prints),
+ending in SIGNOFF PASS for both configurations. The run before it, on the
+same benches and circuits, with only documents, plots, recorded test inputs
+and a shared print routine of the model benches changed, took 1949 s, and the figures of Section 2 come
+from that run; the two runs gave the same figures.
 
 ## 5 Datasheet
 
