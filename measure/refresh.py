@@ -19,7 +19,8 @@ MARGIN = 2.0
 
 
 def window_after(times, values, start):
-    window = [value for time, value in zip(times, values) if start <= time <= start + SETTLE_BEFORE]
+    """Samples (time, value) from start for SETTLE_BEFORE."""
+    window = [(time, value) for time, value in zip(times, values) if start <= time <= start + SETTLE_BEFORE]
     if not window:
         raise MeasureError(f"no samples after the refresh at {start:.4g} s")
     return window
@@ -27,20 +28,20 @@ def window_after(times, values, start):
 
 def excursion(times, values, start, held):
     """Lowest sample from start for SETTLE_BEFORE, and how far it lies below held."""
-    low = min(window_after(times, values, start))
+    low = min(value for _, value in window_after(times, values, start))
     return low, held - low
 
 
 def overshoot(times, values, start, final):
     """How far OUT passes its final level on the way back."""
-    return max(window_after(times, values, start)) - final
+    return max(value for _, value in window_after(times, values, start)) - final
 
 
 def duration(times, values, start, final, band):
     """Time from start to the last sample outside final +/- band before the held window."""
     if times[-1] < start + SETTLE_BEFORE:
         raise MeasureError(f"the waveform ends at {times[-1]:.4g} s, before the refresh had settled")
-    window = [(time, value) for time, value in zip(times, values) if start <= time <= start + SETTLE_BEFORE]
+    window = window_after(times, values, start)
     outside = [time for time, value in window if abs(value - final) > band]
     if not outside:
         return 0.0
