@@ -256,12 +256,18 @@ def carry_dnl(array, trim):
     return dac.carry_dnl(dict(zip(codes, levels(array, trim, codes))))
 
 
-def linearity(array, trim, leakage=None, rng=None):
-    """Worst INL and worst DNL over all 2048 codes, signed, in LSB."""
+def linearity_profile(array, trim, leakage=None, rng=None):
+    """Endpoint INL at codes 0 to 2047 and DNL at codes 1 to 2047, in LSB."""
     x = levels(array, trim, range(FULL_SCALE + 1), leakage, rng)
     _, lsb = dac.span_and_lsb({0: x[0], FULL_SCALE: x[FULL_SCALE]})
     inl = [(level - x[0]) / lsb - code for code, level in enumerate(x)]
     dnl = [(x[code] - x[code - 1]) / lsb - 1.0 for code in range(1, FULL_SCALE + 1)]
+    return inl, dnl
+
+
+def linearity(array, trim, leakage=None, rng=None):
+    """Worst INL and worst DNL over all 2048 codes, signed, in LSB."""
+    inl, dnl = linearity_profile(array, trim, leakage, rng)
     return dac.worst(inl), dac.worst(dnl)
 
 

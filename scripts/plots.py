@@ -192,10 +192,7 @@ def linearity(arguments):
     codes = range(padtrim_model.FULL_SCALE + 1)
     for trim, label, colour in ((0, "before trim (trim code 0)", "tab:red"),
                                 (result.final_code, f"after trim (trim code {result.final_code})", "tab:blue")):
-        x = padtrim_model.levels(array, trim, codes)
-        lsb = (x[-1] - x[0]) / padtrim_model.FULL_SCALE
-        inl = [(level - x[0]) / lsb - code for code, level in enumerate(x)]
-        dnl = [(x[code] - x[code - 1]) / lsb - 1.0 for code in codes[1:]]
+        inl, dnl = padtrim_model.linearity_profile(array, trim)
         layer = 3 if trim else 2
         top.plot(list(codes), inl, color=colour, label=label, zorder=layer)
         bottom.plot(list(codes[1:]), dnl, color=colour, linestyle="none", marker=".", markersize=1.5,
