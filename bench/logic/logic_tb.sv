@@ -186,6 +186,19 @@ module logic_tb;
         set_balances(12.7, 2.4, 6.1, 9.9);
         run_calibration("offset 0", 0.0, 0);
 
+        // Residual centred by the half-step plate in polarity P: the final
+        // code is the nearest to the balance, and crossings parted by the
+        // offset still round rather than take the ceiling
+        set_balances(7.3, 7.7, 7.3, 7.7);
+        run_calibration("centring, no offset", 0.0, 0);
+        check(trim_of(0) == 7 && trim_of(1) == 8 && trim_of(2) == 7 && trim_of(3) == 8,
+              "centring: balance 7.3 ends at 7 and 7.7 at 8");
+        set_balances(7.9, 7.9, 7.9, 7.9);
+        run_calibration("centring, crossings 7.45 and 8.35", 1.8, 0);
+        check(trim_of(0) == 8 && trim_of(3) == 8, "centring: balance 7.9, P crossing low, ends at 8");
+        run_calibration("centring, crossings 8.35 and 7.45", -1.8, 0);
+        check(trim_of(0) == 8 && trim_of(3) == 8, "centring: balance 7.9, P crossing high, ends at 8");
+
         // Dead comparator, both levels
         run_calibration("comparator stuck low", 0.0, 1);
         run_calibration("comparator stuck high", 0.0, 2);
