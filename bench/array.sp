@@ -66,6 +66,8 @@ VT2     T2_SRC   0   0
 RT2     T2_SRC   T2   50
 VT3     T3_SRC   0   0
 RT3     T3_SRC   T3   50
+VTH     TH_SRC   0   0
+RTH     TH_SRC   TH   50
 VRSTX   RSTX_SRC 0   0
 RRSTX   RSTX_SRC RSTX 50
 VRSTY   RSTY_SRC 0   0
@@ -78,7 +80,7 @@ RSEL    SEL_SRC  SEL  50
 * ----------------------------------------------------------------------------
 
 XCH     VDD 0 VREFP VREFN IBIAS OUT BUS
-+       D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 FLT TERM T0 T1 T2 T3 RSTX RSTY SEL
++       D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 FLT TERM T0 T1 T2 T3 TH RSTX RSTY SEL
 +       padtrim_channel
 COUT    OUT     0    5p
 CBUS    BUS     0    2.6p

@@ -31,7 +31,7 @@ Crefn  VREFN  0     1n
 * ----------------------------------------------------------------------------
 
 Xcore  VDD 0 VREFP VREFN X Y FB D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 FLT TERM
-+      T0 T1 T2 T3 RSTX RSTY padtrim_core
++      T0 T1 T2 T3 TH RSTX RSTY padtrim_core
 * route from the core's edge to the buffer input, as in the channel
 Cxroute X 0 15f
 
@@ -213,6 +213,10 @@ Rt2    t2_s T2   50
 
 Vt3    t3_s 0 PWL(0 0 7920n 0 7921n {vdd} 14350n {vdd} 14351n 0 22050n 0 22051n {vdd})
 Rt3    t3_s T3   50
+
+* half-step plate parked at VREFP
+Vth    th_s 0 0
+Rth    th_s TH   50
 
 Vrstx  rstx_s 0 PWL(0 0 500n 0 501n {vdd} 1100n {vdd} 1101n 0 1500n 0 1501n {vdd}
 + 1600n {vdd} 1601n 0 1900n 0 1901n {vdd} 2000n {vdd} 2001n 0 2300n 0

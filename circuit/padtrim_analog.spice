@@ -3,11 +3,11 @@
 * ============================================================================
 
 .subckt padtrim_analog VDD VSS VREFP VREFN IBIAS OUT ATEST
-+ D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 FLT TERM T0 T1 T2 T3 RSTX RSTY SEL
++ D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 FLT TERM T0 T1 T2 T3 TH RSTX RSTY SEL
 + TRACK STROBE ATEST_EN COMP
 
 Xch0    VDD VSS VREFP VREFN IBIAS OUT BUS
-+       D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 FLT TERM T0 T1 T2 T3 RSTX RSTY SEL
++       D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 FLT TERM T0 T1 T2 T3 TH RSTX RSTY SEL
 +       padtrim_channel
 
 Xcomp   VDD VSS BUS TRACK STROBE COMP padtrim_comparator

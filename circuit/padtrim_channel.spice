@@ -3,10 +3,10 @@
 * ============================================================================
 
 .subckt padtrim_channel VDD VSS VREFP VREFN IBIAS OUT BUS
-+ D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 FLT TERM T0 T1 T2 T3 RSTX RSTY SEL
++ D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 FLT TERM T0 T1 T2 T3 TH RSTX RSTY SEL
 
 Xcore   VDD VSS VREFP VREFN X Y FB
-+       D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 FLT TERM T0 T1 T2 T3 RSTX RSTY
++       D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 FLT TERM T0 T1 T2 T3 TH RSTX RSTY
 +       padtrim_core
 Xbuffer VDD VSS IBIAS X OUT FB padtrim_buffer
 Xbus    VDD VSS OUT BUS SEL padtrim_busswitch

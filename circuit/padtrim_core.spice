@@ -121,7 +121,7 @@ XMs2  Y    rb   VREFP VDD sky130_fd_pr__pfet_01v8 w=1.68   l=0.15 ad=0.4872     
 * ----------------------------------------------------------------------------
 
 .subckt padtrim_core VDD VSS VREFP VREFN X Y FB D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10
-+ FLT TERM T0 T1 T2 T3 RSTX RSTY
++ FLT TERM T0 T1 T2 T3 TH RSTX RSTY
 
 * upper array, top plates on X
 * bit 5
@@ -259,6 +259,10 @@ Xct3_1 tc3 VSS sky130_fd_pr__cap_mim_m3_1 w=7.79 l=7.79
 Xct3_2 tc3 VSS sky130_fd_pr__cap_mim_m3_1 w=7.79 l=7.79
 Xct3_3 tc3 VSS sky130_fd_pr__cap_mim_m3_1 w=7.79 l=7.79
 
+* Half-step plate, half the area of t, on Y for polarity P's comparisons
+* only, so that the two polarities' crossings interleave at half a code
+Xcth   tch VSS sky130_fd_pr__cap_mim_m3_1 w=3.86 l=3.86
+
 * Bottom-plate switches, 0.84 um a unit, each bit within 40 uV in 8 ns at
 * ss. Gates wider than 6.72 um are drawn in 6.72 um fingers, and the bit-10
 * drivers in two columns.
@@ -280,6 +284,7 @@ Xsc0   VDD VSS Y     VREFP T0   VSS tc0  padtrim_core_switch wsw=0.42   wph=1
 Xsc1   VDD VSS Y     VREFP T1   VSS tc1  padtrim_core_switch wsw=0.42   wph=1
 Xsc2   VDD VSS Y     VREFP T2   VSS tc2  padtrim_core_switch wsw=0.84   wph=1
 Xsc3   VDD VSS Y     VREFP T3   VSS tc3  padtrim_core_switch wsw=1.68   wph=2
+Xsch   VDD VSS Y     VREFP TH   VSS tch  padtrim_core_switch wsw=0.42   wph=1
 
 * top-plate resets
 Xrx    VDD VSS X FB VREFN RSTX padtrim_core_resetx

@@ -21,6 +21,7 @@ module padtrim_logic #(
     output logic [CHANNELS-1:0]     flt,
     output logic [CHANNELS-1:0]     term,
     output logic [CHANNELS*4-1:0]   trim,
+    output logic [CHANNELS-1:0]     trim_half,
     output logic [CHANNELS-1:0]     rst_x,
     output logic [CHANNELS-1:0]     rst_y,
     output logic [CHANNELS-1:0]     sel,
@@ -230,6 +231,15 @@ module padtrim_logic #(
     assign seq_next_phase0 = (seq_state == SEQ_START) || end_of_polarity;
     assign seq_next_trim   = (seq_state != SEQ_CMP) || (end_of_polarity && polarity_n);
 
+    // The half-step plate joins Y for polarity P only, so the crossings of
+    // the two polarities interleave at half a code and the halved vote count
+    // rounds. It moves at cycle 0 rise, while X is held by its reset.
+    logic seq_next_p;
+    logic seq_next_n;
+
+    assign seq_next_p = (seq_state == SEQ_START) || (end_of_polarity && polarity_n);
+    assign seq_next_n = end_of_polarity && !polarity_n;
+
     logic run_test;
     assign run_test = (seq_state == SEQ_IDLE) ? grant_test : seq_is_test;
 
@@ -275,6 +285,7 @@ module padtrim_logic #(
         logic [3:0]  trim_q;
         logic [3:0]  trim_out;
         logic [1:0]  reload_step;
+        logic        half_q;
         logic        rx_p;
         logic        ry_q;
         logic        sel_q;
@@ -330,6 +341,7 @@ module padtrim_logic #(
                 trim_q        <= 4'd0;
                 trim_out      <= 4'd0;
                 reload_step   <= 2'd0;
+                half_q        <= 1'b0;
                 rx_p          <= 1'b1;
                 ry_q          <= 1'b1;
                 sel_q         <= 1'b0;
@@ -362,6 +374,10 @@ module padtrim_logic #(
                             trim_out <= 4'd0;
                         else if (step_now)
                             trim_out <= trim_step + 4'd1;
+                        if (seq_next_start || seq_next_n)
+                            half_q <= 1'b0;
+                        else if (seq_next_p)
+                            half_q <= 1'b1;
                         rx_p     <= seq_next_start || seq_next_phase0;
                         ry_q     <= seq_next_start;
                     end
@@ -369,12 +385,14 @@ module padtrim_logic #(
                         flt_q    <= 1'b0;
                         sel_q    <= forced;
                         if (start_reload) trim_out <= trim_want;
+                        half_q   <= 1'b0;
                         rx_p     <= !(!start_reload && reload_step >= 2'd2);
                         ry_q     <= !(!start_reload && reload_step >= 2'd1);
                     end
                     CH_NORMAL: begin
                         flt_q    <= 1'b0;
                         sel_q    <= forced;
+                        half_q   <= 1'b0;
                         rx_p     <= 1'b0;
                         ry_q     <= 1'b0;
                     end
@@ -382,6 +400,7 @@ module padtrim_logic #(
                         flt_q    <= 1'b0;
                         sel_q    <= forced;
                         trim_out <= 4'd0;
+                        half_q   <= 1'b0;
                         rx_p     <= 1'b1;
                         ry_q     <= 1'b1;
                     end
@@ -399,6 +418,7 @@ module padtrim_logic #(
         assign term[c]         = in_seq && !plate_b_n;
         assign flt[c]          = flt_q;
         assign trim[c*4 +: 4]  = trim_out;
+        assign trim_half[c]    = half_q;
         assign rst_x[c]        = rx_p && !(in_seq && cut_n);
         assign rst_y[c]        = ry_q;
         assign sel[c]          = sel_q;

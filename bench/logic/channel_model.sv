@@ -11,6 +11,7 @@ module channel_model #(
     input  logic [CHANNELS-1:0]    flt,
     input  logic [CHANNELS-1:0]    term,
     input  logic [CHANNELS*4-1:0]  trim,
+    input  logic [CHANNELS-1:0]    trim_half,
     input  logic [CHANNELS-1:0]    rst_x,
     input  logic [CHANNELS-1:0]    sel,
     input  logic                   track,
@@ -42,7 +43,7 @@ module channel_model #(
         real lower;
         real delta;
         lower = real'(dac[c*11 +: 5]) + real'(term[c]);
-        delta = (balance[c] - real'(trim[c*4 +: 4])) * step_mv / upper_step_mv;
+        delta = (balance[c] - real'(trim[c*4 +: 4]) - 0.5 * real'(trim_half[c])) * step_mv / upper_step_mv;
         return real'(dac[c*11 + 5]) * upper_step_mv
                + lower / 32.0 * upper_step_mv * (1.0 + delta);
     endfunction
@@ -53,7 +54,7 @@ module channel_model #(
             x_mv[c]   = 200.0;
             reference = 0.0;
         end
-        always @(dac[c*11 +: 11] or term[c] or trim[c*4 +: 4] or rst_x[c]) begin
+        always @(dac[c*11 +: 11] or term[c] or trim[c*4 +: 4] or trim_half[c] or rst_x[c]) begin
             if (rst_x[c] === 1'b1) begin
                 reference = plate_weight(c);
                 x_mv[c]   = 200.0;

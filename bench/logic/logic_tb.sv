@@ -25,7 +25,7 @@ module logic_tb;
     logic [3:0]             trim_force = '0;
     logic                   comp;
     logic [CHANNELS*11-1:0] dac;
-    logic [CHANNELS-1:0]    flt, term, rst_x, rst_y, sel;
+    logic [CHANNELS-1:0]    flt, term, rst_x, rst_y, sel, trim_half;
     logic [CHANNELS*4-1:0]  trim;
     logic                   track, strobe, atest_en, done, cal_fail, comp_out;
 
@@ -34,7 +34,7 @@ module logic_tb;
     padtrim_logic #(.CHANNELS(CHANNELS)) dut (.*);
 
     channel_model #(.CHANNELS(CHANNELS)) model (
-        .dac, .flt, .term, .trim, .rst_x, .sel, .track, .strobe, .comp
+        .dac, .flt, .term, .trim, .trim_half, .rst_x, .sel, .track, .strobe, .comp
     );
 
     // ------------------------------------------------------------------------
@@ -56,6 +56,18 @@ module logic_tb;
             done_cycle[c] = cycle;
         always @(posedge rst_y[c])
             rst_y_pulses[c]++;
+
+        // The half-step plate moves only while X is held, and joins Y for
+        // the comparisons of polarity P alone (plates in state B)
+        always @(trim_half[c]) begin
+            #1;
+            check(rst_x[c] === 1'b1, $sformatf("channel %0d: half-step plate moved with X released", c));
+        end
+        always @(posedge strobe)
+            if (flt[c] === 1'b1)
+                check(trim_half[c] === dac[c*11 + 5],
+                      $sformatf("channel %0d: half-step plate %b in a comparison with bit 5 at %b",
+                                c, trim_half[c], dac[c*11 + 5]));
     end
 
     task automatic check(input bit ok, input string what);
@@ -78,6 +90,7 @@ module logic_tb;
     // ------------------------------------------------------------------------
 
     // Returns the final trim code, or -1 for a failed self-test at code 0.
+    // Polarity P compares with the half-step plate on Y, half a code up.
     function automatic int expected_code(real balance, real offset_mv);
         int  votes = 0;
         bit  vote_p, vote_n;
@@ -85,7 +98,7 @@ module logic_tb;
         if (model.dead != 0) return -1;
         for (int k = 0; k < 16; k++) begin
             error_mv = (real'(k) - balance) * model.step_mv;
-            vote_p   = !((2.0 * error_mv + offset_mv) > 0.0);
+            vote_p   = !((2.0 * (error_mv + 0.5 * model.step_mv) + offset_mv) > 0.0);
             vote_n   =  ((-2.0 * error_mv + offset_mv) > 0.0);
             if (k == 0 && !(vote_p && vote_n)) return -1;
             votes += int'(vote_p) + int'(vote_n);
@@ -203,8 +216,10 @@ module logic_tb;
         run_calibration("comparator stuck low", 0.0, 1);
         run_calibration("comparator stuck high", 0.0, 2);
 
-        // Saturation and both ends
-        set_balances(17.2, 7.5, -0.5, 0.2);
+        // Saturation and both ends. Polarity P meets code 0 half a code up,
+        // so the lowest balance that passes the self-test and ends at code 1
+        // lies above 0.5.
+        set_balances(17.2, 7.5, -0.5, 0.8);
         run_calibration("ends", 0.3, 0);
         check(trim_of(0) == 15 && trim_of(2) == 0 && trim_of(3) == 1,
               "ends: saturated at 15, failed at 0, lowest good code 1");
@@ -260,8 +275,8 @@ module logic_tb;
         for (int n = 0; n < 8; n++) begin
             @(posedge strobe);
             repeat (2) @(posedge clk);
-            if (comp_out === ((2.0 * (9.0 - model.balance[2]) * model.step_mv
-                               * ((n % 2) ? -1.0 : 1.0) + model.offset_mv) > 0.0))
+            if (comp_out === ((2.0 * ((n % 2) ? -(9.0 - model.balance[2]) : 9.5 - model.balance[2])
+                               * model.step_mv + model.offset_mv) > 0.0))
                 decisions++;
         end
         check(decisions == 8, $sformatf("test comparisons: %0d of 8 decisions as expected", decisions));

@@ -19,7 +19,7 @@ module reset_tb;
     logic [3:0]             trim_force = '0;
     logic                   comp = 1'b0;
     logic [CHANNELS*11-1:0] dac;
-    logic [CHANNELS-1:0]    flt, term, rst_x, rst_y, sel;
+    logic [CHANNELS-1:0]    flt, term, rst_x, rst_y, sel, trim_half;
     logic [CHANNELS*4-1:0]  trim;
     logic                   track, strobe, atest_en, done, cal_fail, comp_out;
 
@@ -32,10 +32,10 @@ module reset_tb;
 `endif
 
     function automatic int unknown_bits();
-        logic [CHANNELS*20+6-1:0] outputs;
+        logic [CHANNELS*21+6-1:0] outputs;
         int count;
         count   = 0;
-        outputs = {dac, flt, term, trim, rst_x, rst_y, sel, track, strobe, atest_en, done, cal_fail, comp_out};
+        outputs = {dac, flt, term, trim, trim_half, rst_x, rst_y, sel, track, strobe, atest_en, done, cal_fail, comp_out};
         foreach (outputs[i])
             if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1) count++;
         return count;
