@@ -185,10 +185,20 @@ plots: logic layout
 # Tests and sign-off
 # ----------------------------------------------------------------------------
 
-# The tests import pytest, which a fresh machine may lack
+# A distribution's Python is externally managed (PEP 668) and may lack
+# pytest, so the tests then run in a virtual environment under build/ that
+# sees the system's packages and adds pytest alone.
+VENV := $(BUILD)/venv
+
 test: logic
-	$(PYTHON) -m pytest --version > /dev/null 2>&1 || $(PYTHON) -m pip install --quiet pytest
-	$(PYTHON) -m pytest -q tests
+	@if $(PYTHON) -c 'import pytest' 2> /dev/null; then \
+	    tester=$(PYTHON); \
+	else \
+	    [ -x $(VENV)/bin/python ] || $(PYTHON) -m venv --system-site-packages $(VENV); \
+	    $(VENV)/bin/python -c 'import pytest' 2> /dev/null || $(VENV)/bin/python -m pip install --quiet pytest; \
+	    tester=$(VENV)/bin/python; \
+	fi; \
+	$$tester -m pytest -q tests
 
 signoff: logic layout
 	signoff run $(CONFIG)
