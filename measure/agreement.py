@@ -5,10 +5,10 @@
 import os
 import sys
 
-from measure import dac, forced, spice
+from measure import forced, spice
 from measure.model import block_parameters, block_runs
 from measure.runlog import run_post
-from model import agreement
+from model import agreement, linearity
 
 FORCED_DECK = "bench/agreement.sp"
 CALIBRATING_DECK = "bench/agreement_calibrate.sp"
@@ -25,7 +25,7 @@ def figures(result, channel_code):
         if carries is None:
             continue
         for trim in sorted(carries):
-            for carry in dac.CARRIES:
+            for carry in linearity.CARRIES:
                 lines.append((f"{source}_t{trim}_carry_{carry}_lsb", carries[trim][carry]))
     lines += [("balance_code", result["balance_code"]), ("forced_gap_lsb", result["forced_gap_lsb"])]
     if result["code_gap_lsb"] is not None:

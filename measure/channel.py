@@ -4,8 +4,8 @@
 
 import sys
 
-from measure import dac
 from measure.runlog import MeasureError, need, run_post, run_values
+from model import linearity
 
 PERIOD = 250e-9
 LOGIC_HIGH = 0.8
@@ -28,9 +28,9 @@ def figures(values):
         raise MeasureError("DONE rose after the first output level was taken")
 
     levels = levels_of(values)
-    dnl = dac.carry_dnl(levels)
-    inl = dac.endpoint_inl(levels)
-    span, lsb = dac.span_and_lsb(levels)
+    dnl = linearity.carry_dnl(levels)
+    inl = linearity.endpoint_inl(levels)
+    span, lsb = linearity.span_and_lsb(levels)
 
     lines = [
         ("cal_cycles", (t_done - t_reset) / PERIOD),
@@ -38,8 +38,8 @@ def figures(values):
         ("span_v", span),
         ("lsb_uv", lsb * 1e6),
     ]
-    lines += [("carry_dnl_lsb", dnl[carry]) for carry in dac.CARRIES]
-    lines.append(("inl_lsb", dac.worst(list(inl.values()))))
+    lines += [("carry_dnl_lsb", dnl[carry]) for carry in linearity.CARRIES]
+    lines.append(("inl_lsb", linearity.worst(list(inl.values()))))
     return lines
 
 

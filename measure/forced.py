@@ -4,16 +4,16 @@
 
 import re
 
-from measure import dac
 from measure.runlog import MeasureError, need
+from model import linearity
 
 PERIOD      = 250e-9
 TRIM_CODES  = (8, 0)
 BIT_CODES   = [1 << bit for bit in range(11)]
-CARRY_PAIRS = [code for carry in dac.CARRIES for code in (carry - 1, carry)]
+CARRY_PAIRS = [code for carry in linearity.CARRIES for code in (carry - 1, carry)]
 CODES = {
-    8: sorted({0, dac.FULL_SCALE} | set(BIT_CODES) | {carry - 1 for carry in dac.CARRIES}),
-    0: sorted({0, dac.FULL_SCALE} | set(CARRY_PAIRS)),
+    8: sorted({0, linearity.FULL_SCALE} | set(BIT_CODES) | {carry - 1 for carry in linearity.CARRIES}),
+    0: sorted({0, linearity.FULL_SCALE} | set(CARRY_PAIRS)),
 }
 
 # A forced trim moves a level by a few LSB at most, so a level further than
@@ -48,7 +48,7 @@ def forced_levels(values):
         if missing:
             raise MeasureError("not measured: " + ", ".join(missing))
         for code, level in levels[trim].items():
-            dac.check_at_code(level, levels[trim], code, CODE_TOLERANCE, f"t{trim}_level_{code}")
+            linearity.check_at_code(level, levels[trim], code, CODE_TOLERANCE, f"t{trim}_level_{code}")
     return levels
 
 

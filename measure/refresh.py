@@ -5,9 +5,9 @@
 import os
 import sys
 
-from measure import dac
 from measure.runlog import MeasureError, need, run_post, run_values
 from measure.step import read_waveform
+from model import linearity
 
 CODE_TOLERANCE = 8
 
@@ -54,10 +54,10 @@ def figures(values, times, levels):
     low_level, high_level, before, after, end, code, hold, start = need(
         values, "level_0", "level_2047", "held_before", "held_after", "held_end",
         "held_code", "held_time", "t_refresh")
-    endpoints = {0: low_level, dac.FULL_SCALE: high_level}
-    _, lsb = dac.span_and_lsb(endpoints)
+    endpoints = {0: low_level, linearity.FULL_SCALE: high_level}
+    _, lsb = linearity.span_and_lsb(endpoints)
     for name, level in (("before", before), ("after", after)):
-        dac.check_at_code(level, endpoints, code, CODE_TOLERANCE, f"output {name} the refresh")
+        linearity.check_at_code(level, endpoints, code, CODE_TOLERANCE, f"output {name} the refresh")
     if hold <= 0:
         raise MeasureError(f"hold time {hold:.4g} s is not positive")
 
@@ -77,7 +77,7 @@ def figures(values, times, levels):
         ("held_after_v", after),
         ("refresh_step_lsb", (after - before) / lsb),
         ("low_v", low),
-        ("low_code", dac.code_of(low, endpoints)),
+        ("low_code", linearity.code_of(low, endpoints)),
         ("excursion_v", fall),
         ("excursion_lsb", fall / lsb),
         ("duration_ns", settle * 1e9),

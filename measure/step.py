@@ -5,8 +5,8 @@
 import os
 import sys
 
-from measure import dac
 from measure.runlog import MeasureError, need, run_post, run_values
+from model import linearity
 
 FINAL_FROM = 1.60e-6
 FINAL_TO = 1.85e-6
@@ -110,7 +110,7 @@ def figures(values, times, levels):
         raise MeasureError("the step down comes before the step up has settled")
     high = mean_between(times, levels, up + FINAL_FROM, up + FINAL_TO)
     low = mean_between(times, levels, down + FINAL_FROM, down + FINAL_TO)
-    _, lsb = dac.span_and_lsb({0: low, dac.FULL_SCALE: high})
+    _, lsb = linearity.span_and_lsb({0: low, linearity.FULL_SCALE: high})
     return [
         ("lsb_uv", lsb * 1e6),
         ("settle_ns", settle_time(times, levels, up, high, lsb) * 1e9),

@@ -6,18 +6,17 @@ import math
 import numbers
 import random
 
-from measure import dac
-from measure.runlog import MeasureError
+from model import linearity
 from model import padtrim_model as model
 
 WEIGHT_TRIM   = 8
 FORCED_TRIMS  = (0, WEIGHT_TRIM)
 SEARCH_SEED   = 1
 BIT_CODES     = [1 << bit for bit in range(11)]
-CARRY_CODES   = [code for carry in dac.CARRIES for code in (carry - 1, carry)]
+CARRY_CODES   = [code for carry in linearity.CARRIES for code in (carry - 1, carry)]
 NEEDED_CODES  = {
-    0:           sorted({0, dac.FULL_SCALE, *CARRY_CODES}),
-    WEIGHT_TRIM: sorted({0, dac.FULL_SCALE, *BIT_CODES, *CARRY_CODES}),
+    0:           sorted({0, linearity.FULL_SCALE, *CARRY_CODES}),
+    WEIGHT_TRIM: sorted({0, linearity.FULL_SCALE, *BIT_CODES, *CARRY_CODES}),
 }
 
 
@@ -28,26 +27,26 @@ NEEDED_CODES  = {
 def _forced_levels(levels):
     """The levels of each forced trim code, every needed code present and finite."""
     if not isinstance(levels, dict):
-        raise MeasureError(f"levels are not a dictionary of trim codes: {levels!r}")
+        raise model.ModelError(f"levels are not a dictionary of trim codes: {levels!r}")
     result = {}
     for trim, codes in NEEDED_CODES.items():
         if trim not in levels:
-            raise MeasureError(f"no levels at trim code {trim}")
+            raise model.ModelError(f"no levels at trim code {trim}")
         measured = levels[trim]
         missing = [code for code in codes if code not in measured]
         if missing:
-            raise MeasureError(f"trim code {trim}: codes {missing} were not measured")
+            raise model.ModelError(f"trim code {trim}: codes {missing} were not measured")
         for code in codes:
             value = measured[code]
             if isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(value):
-                raise MeasureError(f"trim code {trim}, code {code}: level {value!r} is not a number")
+                raise model.ModelError(f"trim code {trim}, code {code}: level {value!r} is not a number")
         result[trim] = {code: float(measured[code]) for code in codes}
     return result
 
 
 def _largest_gap(predicted, measured):
     return max(abs(predicted[trim][carry] - measured[trim][carry])
-               for trim in FORCED_TRIMS for carry in dac.CARRIES)
+               for trim in FORCED_TRIMS for carry in linearity.CARRIES)
 
 
 # ----------------------------------------------------------------------------
@@ -70,7 +69,7 @@ def figures(levels, array, comparator, channel_code=None, nominal=False):
         raise model.ModelError("a channel trim code is compared in a nominal run only")
 
     forced = _forced_levels(levels)
-    measured = {trim: dac.carry_dnl(forced[trim]) for trim in FORCED_TRIMS}
+    measured = {trim: linearity.carry_dnl(forced[trim]) for trim in FORCED_TRIMS}
 
     # Run weights stand in for the unit values
     at_weight_trim = forced[WEIGHT_TRIM]
@@ -97,11 +96,11 @@ def figures(levels, array, comparator, channel_code=None, nominal=False):
     # in LSB alone, the balance would be off by about 0.1 code.
     excess = {}
     for trim in FORCED_TRIMS:
-        span, _ = dac.span_and_lsb(forced[trim])
+        span, _ = linearity.span_and_lsb(forced[trim])
         dnl = measured[trim][32] - model.carry_at_balance(fitted, trim)
         excess[trim] = dnl * span * model.determinant(fitted, trim)
     if excess[0] == excess[WEIGHT_TRIM]:
-        raise MeasureError("the carry-32 step does not change between the forced trim codes")
+        raise model.ModelError("the carry-32 step does not change between the forced trim codes")
     balance = WEIGHT_TRIM * excess[0] / (excess[0] - excess[WEIGHT_TRIM])
 
     return {

@@ -7,25 +7,17 @@ import numbers
 import random
 from dataclasses import dataclass, replace
 
-from measure import dac
-from measure.runlog import MeasureError
+from model.linearity import CARRIES, FULL_SCALE, ModelError, span_and_lsb, worst
+from model.linearity import carry_dnl as carries_of_levels
 
 BOLTZMANN    = 1.380649e-23
 ZERO_CELSIUS = 273.15
-FULL_SCALE   = dac.FULL_SCALE
-CARRIES      = dac.CARRIES
 UPPER_BITS   = range(5, 11)
 LOWER_BITS   = range(5)
 TRIM_CODES   = range(16)
 TRIM_MAX     = 15
 MAX_RESTARTS = 3
 HOLD_TIME    = 100e-6
-
-
-# A MeasureError as well, so that a post script reports it as a failed
-# measurement rather than a crash
-class ModelError(MeasureError, ValueError):
-    pass
 
 
 # ----------------------------------------------------------------------------
@@ -253,13 +245,13 @@ def levels(array, trim, codes=range(2048), leakage=None, rng=None):
 def carry_dnl(array, trim):
     """DNL in LSB at the six upper-bit carries."""
     codes = [0, FULL_SCALE] + [code for carry in CARRIES for code in (carry - 1, carry)]
-    return dac.carry_dnl(dict(zip(codes, levels(array, trim, codes))))
+    return carries_of_levels(dict(zip(codes, levels(array, trim, codes))))
 
 
 def linearity_profile(array, trim, leakage=None, rng=None):
     """Endpoint INL at codes 0 to 2047 and DNL at codes 1 to 2047, in LSB."""
     x = levels(array, trim, range(FULL_SCALE + 1), leakage, rng)
-    _, lsb = dac.span_and_lsb({0: x[0], FULL_SCALE: x[FULL_SCALE]})
+    _, lsb = span_and_lsb({0: x[0], FULL_SCALE: x[FULL_SCALE]})
     inl = [(level - x[0]) / lsb - code for code, level in enumerate(x)]
     dnl = [(x[code] - x[code - 1]) / lsb - 1.0 for code in range(1, FULL_SCALE + 1)]
     return inl, dnl
@@ -268,7 +260,7 @@ def linearity_profile(array, trim, leakage=None, rng=None):
 def linearity(array, trim, leakage=None, rng=None):
     """Worst INL and worst DNL over all 2048 codes, signed, in LSB."""
     inl, dnl = linearity_profile(array, trim, leakage, rng)
-    return dac.worst(inl), dac.worst(dnl)
+    return worst(inl), worst(dnl)
 
 
 def determinant(array, trim):
@@ -395,7 +387,7 @@ def search(array, comparator, rng):
 
 
 # ----------------------------------------------------------------------------
-# Unit values from measured weights
+# Unit values from bit weights
 # ----------------------------------------------------------------------------
 
 def units_from_weights(array, weights, trim):

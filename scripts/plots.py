@@ -17,6 +17,7 @@ sys.path.insert(0, ROOT)
 from measure import blocks, step                        # noqa: E402
 from measure.runlog import MeasureError, read_values    # noqa: E402
 from model import padtrim_model                         # noqa: E402
+from model.linearity import ModelError                  # noqa: E402
 
 RECORDED = os.path.join(ROOT, "tests", "cases", "agreement_tt")
 BLOCK_DECKS = ("array", "offset", "noise")
@@ -410,7 +411,7 @@ def main():
     arguments.run = arguments.runs[0] if arguments.runs else None
     try:
         PLOTS[arguments.plot](arguments)
-    except (PlotError, MeasureError, OSError) as failure:
+    except (PlotError, MeasureError, ModelError, OSError) as failure:
         print(f"plot {arguments.plot} failed: {failure}", file=sys.stderr)
         return 1
     return 0

@@ -7,7 +7,6 @@ from dataclasses import replace
 
 import pytest
 
-from measure.runlog import MeasureError
 from model import agreement
 from model import padtrim_model as model
 from model.padtrim_model import Array, Comparator, ModelError
@@ -216,7 +215,7 @@ def test_balance_moves_with_the_coupling(coupling_lsb):
 def test_missing_level_fails(trim, code):
     levels = run_of(ideal())
     del levels[trim][code]
-    with pytest.raises(MeasureError):
+    with pytest.raises(ModelError):
         agreement.figures(levels, ideal(), QUIET)
 
 
@@ -224,7 +223,7 @@ def test_missing_level_fails(trim, code):
 def test_missing_trim_fails(trim):
     levels = run_of(ideal())
     del levels[trim]
-    with pytest.raises(MeasureError):
+    with pytest.raises(ModelError):
         agreement.figures(levels, ideal(), QUIET)
 
 
@@ -232,13 +231,13 @@ def test_missing_trim_fails(trim):
 def test_garbled_level_fails(value):
     levels = run_of(ideal())
     levels[8][256] = value
-    with pytest.raises(MeasureError):
+    with pytest.raises(ModelError):
         agreement.figures(levels, ideal(), QUIET)
 
 
 def test_inverted_span_fails():
     levels = {trim: {code: -level for code, level in codes.items()} for trim, codes in run_of(ideal()).items()}
-    with pytest.raises(MeasureError):
+    with pytest.raises(ModelError):
         agreement.figures(levels, ideal(), QUIET)
 
 

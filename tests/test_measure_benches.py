@@ -8,6 +8,7 @@ import pytest
 
 from measure import droop, power, step
 from measure.runlog import MeasureError
+from model.linearity import ModelError
 
 DONE = 20e-6
 UP = 32.25e-6
@@ -153,7 +154,7 @@ def test_step_down_before_the_step_up_settled_fails():
 def test_step_that_never_moves_fails():
     times = [UP - 2e-6 + index * 1e-9 for index in range(6000)]
     levels = [LOW] * len(times)
-    with pytest.raises(MeasureError):
+    with pytest.raises(ModelError):
         step.figures(step_values(), times, levels)
 
 
@@ -208,7 +209,7 @@ def test_droop_in_lsb_both_signs():
 
 
 def test_droop_rejects_output_not_at_held_code():
-    with pytest.raises(MeasureError):
+    with pytest.raises(ModelError):
         droop.figures(droop_values(start_code=0.0))
 
 

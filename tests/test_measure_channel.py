@@ -4,8 +4,10 @@
 
 import pytest
 
-from measure import channel, dac
+from measure import channel
 from measure.runlog import MeasureError, read_values
+from model import linearity
+from model.linearity import ModelError
 
 LSB = 0.375e-3
 OFFSET = 0.4
@@ -13,7 +15,7 @@ OFFSET = 0.4
 
 def ideal_levels(errors=None):
     errors = errors or {}
-    codes = [0, 2047] + [code for carry in dac.CARRIES for code in (carry - 1, carry)]
+    codes = [0, 2047] + [code for carry in linearity.CARRIES for code in (carry - 1, carry)]
     return {code: OFFSET + (code + errors.get(code, 0.0)) * LSB for code in codes}
 
 
@@ -74,14 +76,14 @@ def test_trim_bits_weighted_by_position():
 def test_missing_level_fails():
     levels = ideal_levels()
     del levels[511]
-    with pytest.raises(MeasureError):
+    with pytest.raises(ModelError):
         figures_of(log_text(levels))
 
 
 def test_missing_endpoint_fails():
     levels = ideal_levels()
     del levels[2047]
-    with pytest.raises(MeasureError):
+    with pytest.raises(ModelError):
         figures_of(log_text(levels))
 
 
@@ -104,5 +106,15 @@ def test_value_printed_twice_fails():
 
 def test_inverted_span_fails():
     levels = {code: OFFSET - code * LSB for code in ideal_levels()}
-    with pytest.raises(MeasureError):
+    with pytest.raises(ModelError):
         figures_of(log_text(levels))
+
+
+def test_linearity_error_is_a_failed_measurement(tmp_path, monkeypatch, capsys):
+    levels = {code: OFFSET - code * LSB for code in ideal_levels()}
+    (tmp_path / "run.log").write_text(log_text(levels))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert channel.main() == 1
+    captured = capsys.readouterr()
+    assert "channel measurement failed: span" in captured.err
+    assert captured.out == ""

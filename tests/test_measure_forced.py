@@ -10,6 +10,7 @@ import pytest
 
 from measure import forced
 from measure.runlog import MeasureError, read_values
+from model.linearity import ModelError
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
@@ -121,21 +122,21 @@ def test_level_printed_twice_fails():
 def test_levels_of_two_codes_swapped_fail():
     levels = known_levels()
     levels[8][63], levels[8][127] = levels[8][127], levels[8][63]
-    with pytest.raises(MeasureError, match="t8_level_"):
+    with pytest.raises(ModelError, match="t8_level_"):
         forced.forced_levels(read_values(log_text(levels)))
 
 
 def test_endpoints_swapped_fail():
     levels = known_levels()
     levels[0][0], levels[0][2047] = levels[0][2047], levels[0][0]
-    with pytest.raises(MeasureError):
+    with pytest.raises(ModelError):
         forced.forced_levels(read_values(log_text(levels)))
 
 
 def test_reset_level_in_place_of_a_code_fails():
     levels = known_levels()
     levels[8][512] = levels[8][0]
-    with pytest.raises(MeasureError, match="t8_level_512"):
+    with pytest.raises(ModelError, match="t8_level_512"):
         forced.forced_levels(read_values(log_text(levels)))
 
 

@@ -8,6 +8,7 @@ import pytest
 
 from measure import refresh
 from measure.runlog import MeasureError
+from model.linearity import ModelError
 
 LOW = 0.4
 HIGH = 1.2
@@ -127,9 +128,9 @@ def test_waveform_that_ends_early_fails():
 
 
 def test_output_off_its_code_fails():
-    with pytest.raises(MeasureError):
+    with pytest.raises(ModelError):
         figures_of(refresh_values(after=LOW), final=LOW)
-    with pytest.raises(MeasureError):
+    with pytest.raises(ModelError):
         figures_of(refresh_values(before=LOW + 200 * LSB))
 
 

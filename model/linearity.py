@@ -1,19 +1,23 @@
 # ============================================================================
-# dac.py    span, carry DNL and endpoint INL from measured levels
+# linearity.py    span, carry DNL and endpoint INL from levels
 # ============================================================================
-
-from measure.runlog import MeasureError
 
 FULL_SCALE = 2047
 CARRIES = [32 << bit for bit in range(6)]
 
 
+# A ValueError, so that a post script reports it as a failed measurement
+# rather than a crash
+class ModelError(ValueError):
+    pass
+
+
 def span_and_lsb(levels):
     if 0 not in levels or FULL_SCALE not in levels:
-        raise MeasureError("the endpoints 0 and 2047 were not measured")
+        raise ModelError("the endpoints 0 and 2047 were not measured")
     span = levels[FULL_SCALE] - levels[0]
     if span <= 0:
-        raise MeasureError(f"span {span:.6g} V is not positive")
+        raise ModelError(f"span {span:.6g} V is not positive")
     return span, span / FULL_SCALE
 
 
@@ -27,7 +31,7 @@ def check_at_code(level, levels, code, tolerance, what):
     """The code of a level, which must lie within tolerance of the one written."""
     reached = code_of(level, levels)
     if abs(reached - code) > tolerance:
-        raise MeasureError(f"{what} is at code {reached:.1f}, not {code:.0f}")
+        raise ModelError(f"{what} is at code {reached:.1f}, not {code:.0f}")
     return reached
 
 
@@ -37,7 +41,7 @@ def carry_dnl(levels):
     result = {}
     for carry in CARRIES:
         if carry - 1 not in levels or carry not in levels:
-            raise MeasureError(f"codes {carry - 1} and {carry} were not both measured")
+            raise ModelError(f"codes {carry - 1} and {carry} were not both measured")
         result[carry] = (levels[carry] - levels[carry - 1]) / lsb - 1.0
     return result
 
@@ -51,5 +55,5 @@ def endpoint_inl(levels):
 def worst(values):
     """The value of largest magnitude, with its sign."""
     if not values:
-        raise MeasureError("nothing to pick a worst from")
+        raise ModelError("nothing to pick a worst from")
     return max(values, key=abs)
