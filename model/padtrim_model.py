@@ -74,6 +74,7 @@ class Array:
     parasitic_y:             float
     trim:                    tuple
     parasitic_x_calibration: float
+    half_plate:              float
     coupling_calibration:    float = 0.0
     vrefp:                   float = 0.6
     vrefn:                   float = 0.2
@@ -85,7 +86,7 @@ class Array:
         _settle(self, "trim", _numbers("trim", self.trim, count, non_negative=True))
         if count == 16 and self.trim[0] != 0:
             raise ModelError(f"a trim table must add nothing at code 0, not {self.trim[0]!r}")
-        for name in ("termination", "bridge"):
+        for name in ("termination", "bridge", "half_plate"):
             _settle(self, name, _number(name, getattr(self, name), positive=True))
         for name in ("parasitic_x", "parasitic_y", "parasitic_x_calibration"):
             _settle(self, name, _number(name, getattr(self, name), non_negative=True))
@@ -290,15 +291,20 @@ def carry_at_balance(array, trim):
 # Calibration
 # ----------------------------------------------------------------------------
 
-def calibration_step(array, trim):
+def calibration_step(array, trim, half=False):
     """Change of X (V) in polarity P, state A to state B, at this trim code.
 
     Bits 6 to 10 float, so X holds only bit 5, the bridge and the measured
-    calibration parasitic. Polarity N is the same step with the other sign.
+    calibration parasitic. With half, the half-step plate is on Y as well.
+    Polarity N is the same step with the other sign.
     """
     _expect("array", array, Array)
     trim = _integer("trim code", trim, 0, TRIM_MAX)
+    if not isinstance(half, bool):
+        raise ModelError(f"half is not true or false: {half!r}")
     _, c_yy = _plates(array, trim)
+    if half:
+        c_yy += array.half_plate
     c_xx = array.upper[0] + array.bridge + array.parasitic_x_calibration
     swing = _swing(array)
     q_x = array.upper[0] * swing + array.coupling_calibration
@@ -306,9 +312,9 @@ def calibration_step(array, trim):
     return _solve(c_xx, c_yy, array.bridge, q_x, q_y)[0]
 
 
-def _crossing(array, shift):
+def _crossing(array, shift, half=False):
     """Trim code, interpolated, where the calibration step plus shift crosses zero."""
-    steps = [calibration_step(array, trim) + shift for trim in TRIM_CODES]
+    steps = [calibration_step(array, trim, half) + shift for trim in TRIM_CODES]
     above = next((trim for trim in TRIM_CODES[1:] if steps[trim] >= 0.0), TRIM_MAX)
 
     # Past either end the nearest pair of codes extrapolates
@@ -319,13 +325,19 @@ def _crossing(array, shift):
 
 
 def balance_code(array):
+    """Trim code at which the carry error vanishes, the plate parked."""
     return _crossing(array, 0.0)
 
 
+def plate_step_codes(array):
+    """Shift of the balance, in trim codes, with the half-step plate on Y."""
+    return balance_code(array) - _crossing(array, 0.0, half=True)
+
+
 def polarity_crossings(array, comparator):
-    """Trim codes at which polarity P and polarity N stop voting."""
+    """Trim codes at which polarity P, with the plate, and polarity N stop voting."""
     _expect("comparator", comparator, Comparator)
-    return _crossing(array, comparator.offset), _crossing(array, -comparator.offset)
+    return _crossing(array, comparator.offset, half=True), _crossing(array, -comparator.offset)
 
 
 def trim_step_lsb(array):
@@ -344,7 +356,8 @@ def _comparator_high(change, comparator, rng):
 def search(array, comparator, rng):
     """The trim search as the logic runs it.
 
-    At each trim code from 0 up, polarity P is compared, then polarity N. A
+    At each trim code from 0 up, polarity P is compared with the half-step
+    plate on Y, then polarity N without it, so P compares half a code up. A
     vote means the lower step is still too large: a low decision in P (X fell)
     and a high one in N (X rose). At code 0 both must vote; otherwise the
     search restarts from code 0 with the votes cleared, at most three times,
@@ -365,9 +378,8 @@ def search(array, comparator, rng):
     while True:
         votes = 0
         for trim in TRIM_CODES:
-            step = calibration_step(array, trim)
-            high_p = _comparator_high(step, comparator, rng)
-            high_n = _comparator_high(-step, comparator, rng)
+            high_p = _comparator_high(calibration_step(array, trim, half=True), comparator, rng)
+            high_n = _comparator_high(-calibration_step(array, trim), comparator, rng)
             vote_p = not high_p
             vote_n = high_n
             decisions.append(Decision(restarts, trim, "P", high_p, vote_p))
@@ -438,6 +450,9 @@ def figures(array, comparator, leakage, seed):
     result = search(array, comparator, rng)
     inl_after, dnl_after = linearity(array, result.final_code, leakage, rng)
     inl_before, dnl_before = linearity(array, 0, leakage, rng)
+    balance = balance_code(array)
+    residual = result.final_code - balance
+    step = trim_step_lsb(array)
 
     return {
         "inl_lsb":           inl_after,
@@ -450,6 +465,9 @@ def figures(array, comparator, leakage, seed):
         "votes":             result.votes,
         "restarts":          result.restarts,
         "failed":            result.failed,
-        "balance_code":      balance_code(array),
-        "trim_step_lsb":     trim_step_lsb(array),
+        "balance_code":      balance,
+        "trim_step_lsb":     step,
+        "plate_step_codes":  plate_step_codes(array),
+        "residual_steps":    residual,
+        "residual_lsb":      residual * step,
     }

@@ -40,7 +40,7 @@ class ProcedureError(ValueError):
 class Read:
     cycle: int
     code: int
-    polarity: str           # "P": upper step in; "N": lower step back in
+    polarity: str           # "P": upper step in, half-step plate on Y; "N": lower step back in
 
 
 def carry_scan(channel, codes=range(TRIM_CODES), repeats=3):
@@ -103,6 +103,9 @@ def decisions_by_code(reads, levels):
 def final_code(decisions):
     """The code the search would keep: half the votes from code 0 up, at most 15.
 
+    A comparison run repeats both polarities at the forced code as the search
+    does, polarity P with the half-step plate on Y, so P decides half a code
+    up and the count rounds to the nearest code as the search's does.
     Polarity P votes when COMP_OUT is 0 (the lower step was larger), N when
     it is 1. Returns None where code 0 fails its self-test.
     """

@@ -20,7 +20,7 @@ NOISY     = Comparator(offset=0.8e-3, noise=45e-6)
 
 
 def ideal(**changes):
-    """Binary units with an exact balance at trim code 8 (C_YY = 40 Cu = 32 Cb)."""
+    """Binary units with an exact balance at trim code 8 (C_YY = 40 Cu = 32 Cb), plate t/2."""
     values = dict(
         upper=tuple(CU * 2 ** bit for bit in range(6)),
         lower=tuple(CU * 2 ** bit for bit in range(5)),
@@ -30,13 +30,14 @@ def ideal(**changes):
         parasitic_y=1.75 * CU,
         trim=(0.625 * CU, 1.25 * CU, 2.5 * CU, 5.0 * CU),
         parasitic_x_calibration=0.5 * CU,
+        half_plate=0.3125 * CU,
     )
     values.update(changes)
     return Array(**values)
 
 
 def design(parasitic_y=35e-15, upper_error=(1,) * 6, lower_error=(1,) * 5, coupling=0.0):
-    """102 fF units, Cb = (32 Cu + Cp,Y) / 27.25 and t = Cb/2, balance near 7.5."""
+    """102 fF units, Cb = (32 Cu + Cp,Y) / 27.25, t = Cb/2 and a plate of t/2, balance near 7.5."""
     bridge = (32 * UNIT + parasitic_y) / 27.25
     return Array(
         upper=tuple(UNIT * 2 ** bit * error for bit, error in enumerate(upper_error)),
@@ -47,6 +48,7 @@ def design(parasitic_y=35e-15, upper_error=(1,) * 6, lower_error=(1,) * 5, coupl
         parasitic_y=parasitic_y,
         trim=tuple(bridge / 2 * 2 ** bit for bit in range(4)),
         parasitic_x_calibration=0.45e-12,
+        half_plate=bridge / 4,
         coupling_calibration=coupling,
     )
 
@@ -170,6 +172,17 @@ def test_two_codes_apart_fail(distance):
     result = agreement.figures(run_of(array), array, QUIET, channel_code=8 + distance, nominal=True)
     assert result["carry_gap_lsb"] == pytest.approx(2 * (1.875 / (2598.125 / 2047) - 1), rel=1e-9)
     assert result["carry_gap_lsb"] > 0.5
+
+
+def test_model_search_uses_the_half_step_plate():
+    # Cp,Y = 38.75 Cu - 32 Cu - 7.3 t puts the balance at 7.3; with the
+    # plate in polarity P the search ends at 7, without it at the ceiling, 8
+    array = ideal(parasitic_y=(38.75 - 32 - 7.3 * 0.625) * CU)
+    assert model.balance_code(array) == pytest.approx(7.3, abs=0.01)
+    centred = agreement.figures(run_of(array), array, QUIET, channel_code=7, nominal=True)
+    assert centred["model_code"] == 7 and centred["code_gap_lsb"] == 0.0
+    ceiling = agreement.figures(run_of(array), array, QUIET, channel_code=8, nominal=True)
+    assert ceiling["code_gap_lsb"] == pytest.approx(model.trim_step_lsb(array), rel=1e-9)
 
 
 def test_model_search_uses_the_comparator():

@@ -20,7 +20,7 @@ BOLTZMANN = 1.380649e-23
 
 
 def ideal(balance=8.0, bridge=1.25, **changes):
-    """Binary units, t = Cb/2, and Cp,Y set for an exact balance.
+    """Binary units, t = Cb/2, a half-step plate of t/2, and Cp,Y set for an exact balance.
 
     31 Cb = 32 Cu + Cp,Y + balance t, so by default Cp,Y = 1.75 Cu and
     C_YY at code 8 is 40 Cu = 32 Cb.
@@ -34,6 +34,7 @@ def ideal(balance=8.0, bridge=1.25, **changes):
         parasitic_y=(31 * bridge - 32 - balance * bridge / 2) * CU,
         trim=tuple(bridge / 2 * 2 ** bit * CU for bit in range(4)),
         parasitic_x_calibration=0.5 * CU,
+        half_plate=bridge / 4 * CU,
     )
     values.update(changes)
     return Array(**values)
@@ -55,6 +56,7 @@ def mismatched():
         parasitic_y=parasitic_y,
         trim=tuple(bridge / 2 * 2 ** bit for bit in range(4)),
         parasitic_x_calibration=0.45e-12,
+        half_plate=bridge / 4,
     )
 
 
@@ -169,7 +171,10 @@ def test_carry_at_balance_of_ideal_array():
 # ----------------------------------------------------------------------------
 
 def ideal_step(trim):
-    """Calibration step of the ideal array: C_YY = 35 Cu + trim t, C_XX = 2.75 Cu."""
+    """Calibration step of the ideal array: C_YY = 35 Cu + trim t, C_XX = 2.75 Cu.
+
+    The half-step plate adds t/2 to C_YY, so with it the step is ideal_step(trim + 0.5).
+    """
     c_yy = 35 + 0.625 * trim
     return (c_yy - 40) * SWING / (2.75 * c_yy - 1.25 ** 2)
 
@@ -178,28 +183,35 @@ def ideal_step(trim):
 def test_offset_moves_crossings_equal_and_opposite(offset):
     crossing_p, crossing_n = model.polarity_crossings(ideal(), Comparator(offset, 0.0))
 
-    # P stops voting where the step reaches -offset, N where it reaches +offset
+    # N stops voting where the step reaches +offset, about 0.43 code from 8
     below = offset / (ideal_step(8) - ideal_step(7))
     above = offset / (ideal_step(9) - ideal_step(8))
-    expected_p, expected_n = (8 - below, 8 + above) if offset > 0 else (8 - above, 8 + below)
-    assert crossing_p == pytest.approx(expected_p, abs=1e-9)
+    expected_n = 8 + above if offset > 0 else 8 + below
     assert crossing_n == pytest.approx(expected_n, abs=1e-9)
-    assert abs(8 - crossing_p) == pytest.approx(0.43, abs=0.02)
-    assert abs(crossing_n - 8) == pytest.approx(abs(8 - crossing_p), rel=0.04)
+    assert abs(crossing_n - 8) == pytest.approx(0.43, abs=0.02)
+
+    # P, with the plate, stops where the step half a code up reaches -offset,
+    # between codes 7 and 8 for either sign
+    low, high = ideal_step(7.5) + offset, ideal_step(8.5) + offset
+    assert low < 0 <= high
+    assert crossing_p == pytest.approx(7 + low / (low - high), abs=1e-9)
+    assert crossing_p == pytest.approx(7.5 - (crossing_n - 8), abs=0.02)
     assert model.search(ideal(), Comparator(offset, 0.0), random.Random(1)).final_code == 8
 
 
 @pytest.mark.parametrize("sign", [1.0, -1.0])
 def test_offset_leaves_the_final_code(sign):
-    array = ideal(balance=7.5)
-    assert model.balance_code(array) == pytest.approx(7.5, abs=0.01)
+    array = ideal(balance=7.7)
+    assert model.balance_code(array) == pytest.approx(7.7, abs=0.01)
     slope = model.calibration_step(array, 8) - model.calibration_step(array, 7)
     centred = model.search(array, QUIET, random.Random(1))
-    shifted = model.search(array, Comparator(sign * 1.3 * slope, 0.0), random.Random(1))
+    shifted = model.search(array, Comparator(sign * slope, 0.0), random.Random(1))
     assert centred.final_code == shifted.final_code == 8
+
+    # P crossing near 7.2 with the plate, N near 7.7
     assert votes_by_polarity(centred) == (8, 8)
 
-    # P crossing near 6.2 and N near 8.8, or the other way round
+    # P near 6.2 and N near 8.7, or P near 8.2 and N near 6.7
     assert votes_by_polarity(shifted) == ((7, 9) if sign > 0 else (9, 7))
 
 
@@ -207,12 +219,22 @@ def test_offset_leaves_the_final_code(sign):
 # Search
 # ----------------------------------------------------------------------------
 
-def test_halving_rounds_down():
-    # Balance exactly at 8: code 8 gets the P vote only, so 17 votes give 8
+def test_balance_on_a_code_ends_on_it():
+    # Balance exactly at 8: with the plate P stops voting at code 8, and N's
+    # step there is exactly zero, which is not a vote
     result = model.search(ideal(), QUIET, random.Random(1))
-    assert votes_by_polarity(result) == (9, 8)
-    assert (result.votes, result.final_code, result.restarts) == (17, 8, 0)
-    assert len(result.decisions) == 2 * 10
+    assert votes_by_polarity(result) == (8, 8)
+    assert (result.votes, result.final_code, result.restarts) == (16, 8, 0)
+    assert len(result.decisions) == 2 * 9
+
+
+def test_halving_rounds_down():
+    # Balance 7.25: P crosses at 6.75 and N at 7.25, so 15 votes give 7,
+    # counted up to code 8, the first where neither votes
+    result = model.search(ideal(balance=7.25), QUIET, random.Random(1))
+    assert votes_by_polarity(result) == (7, 8)
+    assert (result.votes, result.final_code, result.restarts) == (15, 7, 0)
+    assert len(result.decisions) == 2 * 9
 
 
 def test_halving_of_an_even_count():
@@ -273,6 +295,83 @@ def test_failed_search_reports_code_0_figures():
     result = model.figures(ideal(), Comparator(1.0, 0.0), NO_LEAK, seed=1)
     assert result["failed"] is True and result["trim_code"] == 0 and result["restarts"] == 3
     assert result["carry_dnl_after"] == result["carry_dnl_before"]
+
+
+# ----------------------------------------------------------------------------
+# Half-step plate
+# ----------------------------------------------------------------------------
+
+def centring(balance):
+    """The ideal array with a linear trim table, k t at code k, and the plate of exactly t/2."""
+    return ideal(balance=balance, trim=tuple(0.625 * code * CU for code in range(16)))
+
+
+def test_plate_joins_y_in_the_calibration_step():
+    # C_YY = 40 Cu + t/2 = 40.3125 Cu at code 8
+    expected = 0.3125 * SWING / (2.75 * 40.3125 - 1.25 ** 2)
+    assert model.calibration_step(ideal(), 8, half=True) == pytest.approx(expected, rel=1e-12)
+    assert model.calibration_step(ideal(), 7, half=True) == pytest.approx(ideal_step(7.5), rel=1e-12)
+    assert model.calibration_step(ideal(), 8) == 0.0
+
+
+def test_plate_step_of_ideal_array():
+    # With the plate the step crosses zero between codes 7 and 8, as
+    # interpolated from the steps at 7.5 and 8.5
+    low, high = ideal_step(7.5), ideal_step(8.5)
+    assert model.plate_step_codes(ideal()) == pytest.approx(1 - low / (low - high), abs=1e-9)
+    assert model.plate_step_codes(ideal()) == pytest.approx(0.5, abs=0.005)
+
+
+def test_plate_leaves_normal_operation():
+    larger = replace(ideal(), half_plate=2 * ideal().half_plate)
+    assert model.levels(larger, 8, (0, 31, 32, 2047)) == model.levels(ideal(), 8, (0, 31, 32, 2047))
+    assert model.balance_code(larger) == model.balance_code(ideal())
+    assert model.plate_step_codes(larger) == pytest.approx(1.0, abs=0.01)
+
+
+@pytest.mark.parametrize("balance, code", [(7.3, 7), (7.7, 8)])
+def test_search_ends_at_the_nearest_code(balance, code):
+    array = centring(balance)
+    assert model.balance_code(array) == pytest.approx(balance, abs=0.01)
+    assert model.plate_step_codes(array) == pytest.approx(0.5, abs=0.01)
+    crossing_p, crossing_n = model.polarity_crossings(array, QUIET)
+    assert crossing_p == pytest.approx(balance - 0.5, abs=0.01)
+    assert crossing_n == model.balance_code(array)
+    assert model.search(array, QUIET, random.Random(1)).final_code == code
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_crossings_parted_by_an_offset_still_round(sign):
+    # Without the plate the crossings would be 7.45 and 8.35: 8 and 9 votes.
+    # The step is not quite linear in the code, so 8.35 is 8.36.
+    array = centring(7.9)
+    assert model.balance_code(array) == pytest.approx(7.9, abs=0.01)
+    assert model.plate_step_codes(array) == pytest.approx(0.5, abs=0.01)
+    below, above = model.calibration_step(array, 7), model.calibration_step(array, 8)
+    offset = -sign * (below + 0.45 * (above - below))
+    crossing_p, crossing_n = model.polarity_crossings(array, Comparator(offset, 0.0))
+    if sign > 0:
+        assert crossing_p == pytest.approx(6.95, abs=0.01)
+        assert crossing_n == pytest.approx(8.35, abs=0.02)
+    else:
+        assert crossing_p == pytest.approx(7.85, abs=0.02)
+        assert crossing_n == pytest.approx(7.45, abs=1e-12)
+
+    result = model.search(array, Comparator(offset, 0.0), random.Random(1))
+    assert votes_by_polarity(result) == ((7, 9) if sign > 0 else (8, 8))
+    assert result.final_code == 8
+
+
+@pytest.mark.parametrize("balance, code", [(7.3, 7), (7.7, 8)])
+def test_residual_figures(balance, code):
+    # C_YY is 40 Cu at the balance, t = 0.625 Cu a code
+    step = carry_lsb(40 + 0.625 * (8 - balance), 1.25) - carry_lsb(40 + 0.625 * (7 - balance), 1.25)
+    result = model.figures(centring(balance), QUIET, NO_LEAK, seed=1)
+    assert result["trim_code"] == code
+    assert result["trim_step_lsb"] == pytest.approx(step, rel=1e-9)
+    assert result["residual_steps"] == pytest.approx(code - balance, abs=0.01)
+    assert result["residual_lsb"] == pytest.approx((code - balance) * step, abs=0.005)
+    assert result["plate_step_codes"] == pytest.approx(0.5, abs=0.01)
 
 
 # ----------------------------------------------------------------------------
@@ -401,15 +500,23 @@ def test_weights_as_a_list_fail():
     ("parasitic_x_calibration", float("inf")),
     ("coupling_calibration", None),
     ("vrefp", 0.2),
+    ("half_plate", 0.0),
+    ("half_plate", -0.3125 * CU),
+    ("half_plate", float("nan")),
+    ("half_plate", None),
 ])
 def test_bad_array_parameter_fails(name, value):
     with pytest.raises(ModelError):
         ideal(**{name: value})
 
 
-def test_omitted_array_parameter_fails():
+@pytest.mark.parametrize("omitted", ["parasitic_y", "half_plate"])
+def test_omitted_array_parameter_fails(omitted):
     values = dict(upper=ideal().upper, lower=ideal().lower, termination=CU, bridge=1.25 * CU,
-                  parasitic_x=0.0, trim=ideal().trim, parasitic_x_calibration=0.0)
+                  parasitic_x=0.0, parasitic_y=1.75 * CU, trim=ideal().trim, parasitic_x_calibration=0.0,
+                  half_plate=0.3125 * CU)
+    Array(**values)
+    del values[omitted]
     with pytest.raises(TypeError):
         Array(**values)
 
@@ -438,6 +545,8 @@ def test_bad_comparator_or_leakage_fails(build):
     lambda: model.figures(ideal(), QUIET, NO_LEAK, "1"),
     lambda: model.figures({"upper": ideal().upper}, QUIET, NO_LEAK, 1),
     lambda: model.search(ideal(), None, random.Random(1)),
+    lambda: model.calibration_step(ideal(), 8, half=1),
+    lambda: model.plate_step_codes(None),
 ])
 def test_bad_call_fails(call):
     with pytest.raises(ModelError):

@@ -20,13 +20,16 @@ RECORDED = ROOT / "tests" / "cases" / "agreement_tt"
 STEP_MV = 2.0
 
 
+def expected_decisions(code, balance, offset_mv):
+    """COMP_OUT of P and N at a forced code on the channel model, P half a code up."""
+    error = (code - balance) * STEP_MV
+    return int(2 * (error + 0.5 * STEP_MV) + offset_mv > 0), int(-2 * error + offset_mv > 0)
+
+
 def expected_code(balance, offset_mv):
     """The search of the logic bench's reference, on the channel model's carry error."""
-    decisions = {}
-    for code in range(procedure.TRIM_CODES):
-        error = (code - balance) * STEP_MV
-        decisions[code] = (int(2 * error + offset_mv > 0), int(-2 * error + offset_mv > 0))
-    return procedure.final_code(decisions)
+    return procedure.final_code({code: expected_decisions(code, balance, offset_mv)
+                                 for code in range(procedure.TRIM_CODES)})
 
 
 def recorded(name):
@@ -34,7 +37,7 @@ def recorded(name):
 
 
 def parameters():
-    array = model.Array(**blocks.array_parameters(recorded("array")))
+    array = model.Array(**blocks.array_parameters(recorded("array")), **recorded("half_plate"))
     comparator = model.Comparator(**blocks.comparator_parameters(recorded("offset"), recorded("noise")))
     return array, comparator
 
@@ -84,6 +87,16 @@ def test_scan_decisions_follow_the_carry_sign(simulator, tmp_path):
     decisions = procedure.decisions_by_code(reads, levels)
     assert decisions[3] == (0, 1)
     assert decisions[11] == (1, 0)
+
+
+def test_scan_reads_polarity_p_half_a_code_up(simulator, tmp_path):
+    # Balance 7.3: at code 7 P, with the plate, already sees the upper step
+    # at least as large while N still votes, so the count rounds down to 7
+    reads, levels = replay(simulator, tmp_path, 0, 7.3, 0.0)
+    decisions = procedure.decisions_by_code(reads, levels)
+    assert [decisions[code] for code in (6, 7, 8)] == [(0, 1), (1, 1), (1, 0)]
+    assert decisions[7] == expected_decisions(7, 7.3, 0.0)
+    assert procedure.final_code(decisions) == 7
 
 
 def test_final_code_counts_both_polarities():
@@ -166,9 +179,12 @@ def test_final_code_within_one_code_of_the_model(code, accepted):
 
 
 def test_part_one_code_from_the_model_passes_and_two_fail():
+    # The model's balance of the recorded values is 7.27, which the search
+    # with the half-step plate rounds to 7
     array, comparator = parameters()
     model_code = procedure.model_final_code(array, comparator)
-    assert model_code == 8
+    assert model.balance_code(array) == pytest.approx(7.27, abs=0.01)
+    assert model_code == 7
     for shift, accepted in ((-1, True), (1, True), (-2, False), (2, False)):
         crossing = {code: ((0, 1) if code < model_code + shift else (1, 0)) for code in range(16)}
         part_code = procedure.final_code(crossing)
@@ -192,12 +208,18 @@ def model_part(array, reads, offset=BUFFER_OFFSET_V):
     return values
 
 
+# The recorded run's forced trim codes; code 8 lies within one of the
+# model's final code, so it takes the spread after trim
+RECORDED_TRIMS = [0, 8]
+
+
 @pytest.fixture(scope="module")
 def windows():
     array, comparator = parameters()
     model_code = procedure.model_final_code(array, comparator)
-    _, reads = procedure.atest_scan(1, [0, model_code])
-    return array, reads, procedure.atest_windows(array, [0, model_code], model_code)
+    assert procedure.final_code_accepted(RECORDED_TRIMS[1], model_code)
+    _, reads = procedure.atest_scan(1, RECORDED_TRIMS)
+    return array, reads, procedure.atest_windows(array, RECORDED_TRIMS, model_code)
 
 
 def failed(verdicts):
@@ -362,8 +384,9 @@ def test_atest_scan_on_rtl_holds_each_code_through_its_reading(atest_simulator, 
     for read in reads:
         samples = held[read.first_cycle]
         assert [cycle for cycle, _ in samples] == list(range(read.first_cycle, read.last_cycle + 1))
-        # plates at the code, trim forced, no reset, bus switch and test switch on, no comparison
-        assert {state for _, state in samples} == {(read.code, read.trim, 0, 1, 1, 0)}
+        # plates at the code, trim forced, no reset, bus switch and test switch on, no comparison,
+        # half-step plate parked
+        assert {state for _, state in samples} == {(read.code, read.trim, 0, 1, 1, 0, 0)}
 
     refreshes = [cycle for cycle, pin, value in changes if pin == "REFRESH" and value == 1]
     for refresh, second in zip(refreshes, reads[1::2]):

@@ -12,14 +12,15 @@ module procedure_tb;
     logic [1:0]  addr = '0;
     logic [3:0]  trim_force = '0;
     logic [43:0] dac;
-    logic [3:0]  flt, term, rst_x, rst_y, sel;
+    logic [3:0]  flt, term, rst_x, rst_y, sel, trim_half;
     logic [15:0] trim;
     logic        track, strobe, atest_en, done, cal_fail, comp_out;
 
     always #125 clk = !clk;
 
     padtrim_logic #(.CHANNELS(4)) dut (.*);
-    channel_model #(.CHANNELS(4)) model (.dac, .flt, .term, .trim, .rst_x, .sel, .track, .strobe, .comp);
+    channel_model #(.CHANNELS(4)) model (.dac, .flt, .term, .trim, .trim_half, .rst_x, .sel, .track, .strobe,
+                                         .comp);
 
     int  change_file, read_file, cycle, value, next_read;
     int  edges = 0;

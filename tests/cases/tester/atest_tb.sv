@@ -12,14 +12,15 @@ module atest_tb;
     logic [1:0]  addr = '0;
     logic [3:0]  trim_force = '0;
     logic [43:0] dac;
-    logic [3:0]  flt, term, rst_x, rst_y, sel;
+    logic [3:0]  flt, term, rst_x, rst_y, sel, trim_half;
     logic [15:0] trim;
     logic        track, strobe, atest_en, done, cal_fail, comp_out;
 
     always #125 clk = !clk;
 
     padtrim_logic #(.CHANNELS(4)) dut (.*);
-    channel_model #(.CHANNELS(4)) model (.dac, .flt, .term, .trim, .rst_x, .sel, .track, .strobe, .comp);
+    channel_model #(.CHANNELS(4)) model (.dac, .flt, .term, .trim, .trim_half, .rst_x, .sel, .track, .strobe,
+                                         .comp);
 
     int  change_file, read_file, cycle, value, first, last;
     int  edges = 0;
@@ -65,16 +66,17 @@ module atest_tb;
         rst_n = 1'b1;
     end
 
-    // The test channel's plates, trim, resets and bus at every falling edge
-    // of a reading
+    // The test channel's plates, trim, resets, bus and half-step plate at
+    // every falling edge of a reading
     initial begin
         #1;
         while ($fscanf(read_file, "%d %d\n", first, last) == 2) begin
             for (int at = first; at <= last; at++) begin
                 while (edges < at) @(posedge clk);
                 @(negedge clk);
-                $display("hold %0d %0d %0d %0d %0d %0d %0d %0d", first, at, dac[addr*11 +: 11],
-                         trim[addr*4 +: 4], rst_x[addr] | rst_y[addr], sel[addr], atest_en, test_cmp);
+                $display("hold %0d %0d %0d %0d %0d %0d %0d %0d %0d", first, at, dac[addr*11 +: 11],
+                         trim[addr*4 +: 4], rst_x[addr] | rst_y[addr], sel[addr], atest_en, test_cmp,
+                         trim_half[addr]);
             end
         end
         reads_over = 1'b1;
