@@ -1,7 +1,7 @@
 padtrim comparator: decision time against overdrive
 
 * ============================================================================
-* decision.sp    comparator decision time from 10 mV down to 10 uV
+* decision.sp    comparator decision time against overdrive
 * ============================================================================
 
 .include circuit/padtrim_busswitch.spice

@@ -44,10 +44,11 @@ set_input_delay {*}$outside -max [expr {0.4 * $period}] $sampled
 set_input_delay {*}$outside -min 0.0 $sampled
 
 # The comparator is strobed at the falling edge and read at the next rising
-# edge. Its arrival is the decision time at 10 uV of overdrive at ss (76.8 ns
-# on the schematic, decision bench), plus the strobe output's 12.5 ns bound
-# from the output delays below, plus 10 ns of margin for the drawn
-# comparator's wiring and mismatch, which that nominal schematic run leaves out.
+# edge. Its arrival, 99.3 ns rounded up, is the decision time at 10 uV of
+# overdrive at ss (76.8 ns on the schematic, decision bench), the strobe
+# output's 12.5 ns bound from the output delays below, and a 10 ns margin for
+# the drawn comparator's wiring and mismatch, which that nominal schematic run
+# leaves out.
 set_input_delay {*}$outside -clock_fall -max 100.0 [get_ports comp]
 set_input_delay {*}$outside -clock_fall -min 0.0 [get_ports comp]
 
