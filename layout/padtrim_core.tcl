@@ -452,6 +452,7 @@ foreach {name wsw wph wdn wdp data hi lo out} {
     sc1  0.42   1     0.42  0.84  T1    Y      VREFP  tc1
     sc2  0.84   1     0.42  0.84  T2    Y      VREFP  tc2
     sc3  1.68   2     0.42  0.84  T3    Y      VREFP  tc3
+    sch  0.42   1     0.42  0.84  TH    Y      VREFP  tch
 } {
     set cell [switch_cell $name $x $wsw $wph $wdn $wdp $data VSS $hi $lo]
     lappend pins $out [dict get $cell out]
@@ -508,12 +509,14 @@ set cal_columns {
     {4 4 4 4 4 4}
 }
 
-# Trim plates, bottom to top, right of the calibration ring
-set trim_column {tc3 tc3 tc3 tc3 tc2 tc2 tc1 tc0}
+# Trim plates, bottom to top, right of the calibration ring. The half-step
+# plate takes the end four sites below the bridge and nearest the buses, so
+# that its line is short and runs along no other trim line.
+set trim_column {tch tc3 tc3 tc3 tc3 tc2 tc2 tc1 tc0}
 
 # MIM sizes (um), as in the schematic
 set bridge_size 7.56
-set trim_size   {tc0 5.46 tc1 7.79 tc2 7.79 tc3 7.79}
+set trim_size   {tc0 5.46 tc1 7.79 tc2 7.79 tc3 7.79 tch 3.86}
 
 # Columns with the via3 strip on the left
 set mirrored_columns {2 4 6 8 11 13 15}
@@ -548,7 +551,7 @@ foreach {columns i} [list $upper_columns 1 $cal_columns 10] {
         incr i
     }
 }
-for {set j 0} {$j < 8} {incr j} {set site(17,$j) [list trim [lindex $trim_column $j] VSS]}
+for {set j 0} {$j < [llength $trim_column]} {incr j} {set site(17,$j) [list trim [lindex $trim_column $j] VSS]}
 
 # Site centres. The trim column sits 0.3 um further out, so that its
 # mirrored cells do not overlap the ring's.
@@ -593,7 +596,7 @@ proc contact_half {i j} {return [expr {[half_size $i $j] - 0.195}]}
 
 # Buses from the top down, the two groups parted by VSS. Inside a group a
 # bus lies below every track that would otherwise meet its pin's drop.
-set bus_order {b8 b7 b6 b10 b9 X VSS Y tc0 tc1 tc2 tc3 bt b4 b3 b2 b1 b0 b5}
+set bus_order {b8 b7 b6 b10 b9 X VSS Y tc0 tc1 tc2 tc3 tch bt b4 b3 b2 b1 b0 b5}
 set cursor [expr {[height top] + 1.2}]
 foreach net [lreverse $bus_order] {
     set bus_width($net) [expr {$net eq "VSS" ? 1.0 : 0.5}]
@@ -795,11 +798,13 @@ proc drop_met5 {net i toward} {
 drop_met5 X 1 $x_reset
 drop_met5 Y 15 $y_reset
 
-# Trim plates, each code on its own met4 line, further out the higher its plates
+# Trim plates, each code on its own met4 line, further out the higher its
+# plates. The half-step line sits 1.85 um inside the tc3 line, which its
+# small plate allows, since each fF between them moves its step by code.
 set trim_x [centre_x 17]
-set line_offset {tc3 4.45 tc2 5.35 tc1 6.25 tc0 7.15}
+set line_offset {tch 3.0 tc3 5.35 tc2 6.25 tc1 7.15 tc0 8.05}
 set previous ""
-for {set j 0} {$j < 8} {incr j} {
+for {set j 0} {$j < [llength $trim_column]} {incr j} {
     set net [lindex $trim_column $j]
     set y [centre_y $j]
     if {$net eq $previous} {

@@ -17,16 +17,18 @@ PLATE_SWING = 0.4
 CONTROL_SWING = 1.98
 
 FLOATING = {"b6", "b7", "b8", "b9", "b10"}
+HALF_PLATE = "tch"
 LOWER_PLATES = {"b0", "b1", "b2", "b3", "b4", "b5", "bt"}
-FOLLOWS_Y = {"y", "tc0", "tc1", "tc2", "tc3"}
+FOLLOWS_Y = {"y", "tc0", "tc1", "tc2", "tc3", HALF_PLATE}
 LOWER_CONTROLS = {"d0", "d1", "d2", "d3", "d4", "d5", "term"}
 LOWER_SWITCHES = {"xs0", "xs1", "xs2", "xs3", "xs4", "xs5", "xst"}
 TERMINATION = {"bt", "term"}
 
-# Nets and switch cells that hold still while a comparison runs
+# Nets and switch cells that hold still while a comparison runs. TH and the
+# half-step plate's switch move only at cycle 0, while X is held by its reset.
 STILL = {"vdd", "vss", "vrefp", "vrefn", "0", "x", "fb", "flt", "rstx", "rsty",
-         "d6", "d7", "d8", "d9", "d10", "t0", "t1", "t2", "t3"} | FLOATING
-STILL_SWITCHES = {"xs6", "xs7", "xs8", "xs9", "xs10", "xsc0", "xsc1", "xsc2", "xsc3", "xrx", "xry"}
+         "d6", "d7", "d8", "d9", "d10", "t0", "t1", "t2", "t3", "th"} | FLOATING
+STILL_SWITCHES = {"xs6", "xs7", "xs8", "xs9", "xs10", "xsc0", "xsc1", "xsc2", "xsc3", "xsch", "xrx", "xry"}
 
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
          "p": 1e-12, "f": 1e-15, "a": 1e-18}
@@ -121,13 +123,14 @@ def swing_of(net, swing_y):
 
 
 def into_x_counts(net):
-    return net in TERMINATION or instance_of(net) == "xst"
+    """Nets whose coupling into X differs between calibration and a normal carry."""
+    return net in TERMINATION or net == HALF_PLATE or instance_of(net) == "xst"
 
 
 def contributions(text):
     """Charge put on X by each coupling, from the nets that move in calibration."""
     couplings, mims, nets = read_core(text)
-    missing = sorted((FLOATING | {"x", "y"}) - nets)
+    missing = sorted((FLOATING | {"x", "y", HALF_PLATE}) - nets)
     if missing:
         raise MeasureError("nets missing from the core: " + ", ".join(missing))
     swing_y = y_swing(mims)
