@@ -169,6 +169,29 @@ foreach trim 0 1 2 3
 end
 
 * ----------------------------------------------------------------------------
+* Half-step plate on Y at trim code 8, bit 10 as the probe
+* ----------------------------------------------------------------------------
+
+alter vt3 dc = $&vdd_level
+alter vth dc = $&vdd_level
+ac lin 1 100k 100k
+let xr = real(v(xch.x))
+let yr = real(v(xch.y))
+echo "half_x_base = $&xr"
+echo "half_y_base = $&yr"
+destroy all
+alter vd10 dc = $&vdd_level
+ac lin 1 100k 100k
+let xr = real(v(xch.x))
+let yr = real(v(xch.y))
+echo "half_x_b10 = $&xr"
+echo "half_y_b10 = $&yr"
+destroy all
+alter vd10 dc = 0
+alter vth dc = 0
+alter vt3 dc = 0
+
+* ----------------------------------------------------------------------------
 * Calibration, bits 6 to 10 floating, trim code 0
 * ----------------------------------------------------------------------------
 

@@ -10,6 +10,7 @@ FREQUENCY = 100e3
 UPPER_BITS = range(5, 11)
 LOWER_BITS = range(5)
 TRIM_CODES = range(1, 16)
+HALF_PLATE_CODE = 8
 PLATE_SWING = 0.4
 
 
@@ -55,7 +56,7 @@ def plate_couplings(capacitance, x, y):
 
 
 def array_parameters(values):
-    """Bit, bridge, parasitic and trim capacitances of the channel's array.
+    """Bit, bridge, parasitic, trim and half-step capacitances of the channel's array.
 
     Every plate also couples a little into the other top plate (bit 4 about
     0.2 fF into X). The model joins each plate to one top plate, so that
@@ -85,13 +86,21 @@ def array_parameters(values):
 
     # Y's total at each trim code, from the change of X and Y that bit 10 gives
     b10_x, b10_y = couplings[10]
+
+    def probed_total_y(x, y):
+        ratio = x / y
+        return (ratio * (bridge * b10_x + total_x * b10_y) - bridge * b10_y) / b10_x
+
     trim = [0.0]
+    code_totals_y = {}
     for code in TRIM_CODES:
         x, y, x0, y0 = need(values, f"trim_x_b10_{code}", f"trim_y_b10_{code}",
                             f"trim_x_base_{code}", f"trim_y_base_{code}")
-        ratio = (x - x0) / (y - y0)
-        code_total_y = (ratio * (bridge * b10_x + total_x * b10_y) - bridge * b10_y) / b10_x
-        trim.append(code_total_y - total_y)
+        code_totals_y[code] = probed_total_y(x - x0, y - y0)
+        trim.append(code_totals_y[code] - total_y)
+
+    # half-step plate, on top of trim code 8
+    half_plate = probed_total_y(*response(values, "half", "b10")) - code_totals_y[HALF_PLATE_CODE]
 
     # calibration: bits 6 to 10 float, which changes only X's own capacitance
     b4_x, b4_y = couplings[4]
@@ -109,13 +118,14 @@ def array_parameters(values):
     coupling = (step_x - ideal_x) * PLATE_SWING * determinant / total_y
 
     for name, value in (("parasitic_x", parasitic_x), ("parasitic_y", parasitic_y),
-                        ("parasitic_x_calibration", parasitic_x_calibration)):
+                        ("parasitic_x_calibration", parasitic_x_calibration), ("half_plate", half_plate)):
         if value <= 0:
             raise MeasureError(f"{name} is not positive: {value:.4g} F")
 
     return dict(upper=upper, lower=lower, termination=termination, bridge=bridge,
                 parasitic_x=parasitic_x, parasitic_y=parasitic_y, trim=tuple(trim),
-                parasitic_x_calibration=parasitic_x_calibration, coupling_calibration=coupling)
+                parasitic_x_calibration=parasitic_x_calibration, coupling_calibration=coupling,
+                half_plate=half_plate)
 
 
 def leakage_parameters(values):

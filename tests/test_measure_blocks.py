@@ -20,14 +20,15 @@ BRIDGE = 125
 PARASITIC_X = 120
 PARASITIC_Y = 40
 TRIM = [0] + [62 * code + (5 if code % 2 else 0) for code in range(1, 16)]
+HALF = 33
 FLOATING_LOAD = 350
 COUPLING_CHARGE = 0.02 * FEMTO
 
 
-def totals(trim=0, floating=False):
+def totals(trim=0, floating=False, half=0):
     plates = list(UPPER.values()) + list(LOWER.values()) + [TERM]
     total_x = BRIDGE + PARASITIC_X + sum(x for x, _ in plates)
-    total_y = BRIDGE + PARASITIC_Y + sum(y for _, y in plates) + TRIM[trim]
+    total_y = BRIDGE + PARASITIC_Y + sum(y for _, y in plates) + TRIM[trim] + half
     if floating:
         total_x = BRIDGE + PARASITIC_X + UPPER[5][0] + FLOATING_LOAD + sum(x for x, _ in LOWER.values())
     return total_x * FEMTO, total_y * FEMTO
@@ -46,7 +47,7 @@ def record(values, state, name, plate, trim=0, floating=False, base=(0.001, 0.00
     values[f"{state}_y_{name}"] = y + base[1]
 
 
-def figures():
+def figures(half=HALF):
     values = {}
     base = (0.001, 0.003)
     values["normal_x_base"], values["normal_y_base"] = base
@@ -60,6 +61,11 @@ def figures():
         x, y = solve(*totals(code), UPPER[10][0] * FEMTO, UPPER[10][1] * FEMTO)
         values[f"trim_x_b10_{code}"] = x + trim_base[0]
         values[f"trim_y_b10_{code}"] = y + trim_base[1]
+
+    half_base = (0.0041, 0.0029)
+    values["half_x_base"], values["half_y_base"] = half_base
+    x, y = solve(*totals(8, half=half), UPPER[10][0] * FEMTO, UPPER[10][1] * FEMTO)
+    values["half_x_b10"], values["half_y_b10"] = x + half_base[0], y + half_base[1]
 
     values["calibration_x_base"], values["calibration_y_base"] = 0.02, 0.005
     for bit in (4, 5):
@@ -111,6 +117,12 @@ def test_array_recovers_every_capacitance():
         assert result["trim"][code] == pytest.approx(TRIM[code] * FEMTO, rel=1e-6)
 
 
+def test_half_plate_is_what_it_adds_to_code_8():
+    result = blocks.array_parameters(figures())
+    assert result["half_plate"] == pytest.approx(HALF * FEMTO, rel=1e-6)
+    assert blocks.array_parameters(figures(half=2 * HALF))["half_plate"] == pytest.approx(2 * HALF * FEMTO, rel=1e-6)
+
+
 def test_array_parasitics_and_calibration():
     result = blocks.array_parameters(figures())
     total_x, total_y = totals()
@@ -141,6 +153,19 @@ def test_missing_trim_code_fails():
     del values["trim_y_b10_9"]
     with pytest.raises(MeasureError, match="trim_y_b10_9"):
         blocks.array_parameters(values)
+
+
+def test_missing_half_plate_value_fails():
+    values = figures()
+    del values["half_y_b10"]
+    with pytest.raises(MeasureError, match="half_y_b10"):
+        blocks.array_parameters(values)
+
+
+@pytest.mark.parametrize("half", [0, -HALF])
+def test_half_plate_that_adds_nothing_fails(half):
+    with pytest.raises(MeasureError, match="half_plate"):
+        blocks.array_parameters(figures(half=half))
 
 
 def test_dead_plate_fails():
