@@ -1,7 +1,7 @@
 padtrim core testbench
 
 * ----------------------------------------------------------------------------
-* core.sp    core span, bit weights, carry trim and droop
+* core.sp    core span, bit weights, carry trim, half step, droop
 * ----------------------------------------------------------------------------
 
 .include circuit/padtrim_core.spice
@@ -55,6 +55,9 @@ Rfb    fb_s   FB    50k
 * 22.0 us  normal reset at trim 8, every bit, TERM, full scale, probe
 * 36.4 us  hold at code 2047
 * 57.4 us  hold at code 31
+* 78.4 us  calibration at trim 8, FLT and state A, X and Y reset
+* 79.4 us  two slots as in the sweep, the second with the half-step plate
+*          on Y from its X reset to the next one
 
 Vd0    d0_s 0 PWL(0 0 500n 0 501n {vdd} 1700n {vdd} 1701n 0 2100n 0 2101n {vdd}
 + 2500n {vdd} 2501n 0 2900n 0 2901n {vdd} 3300n {vdd} 3301n 0 3700n 0
@@ -69,7 +72,9 @@ Vd0    d0_s 0 PWL(0 0 500n 0 501n {vdd} 1700n {vdd} 1701n 0 2100n 0 2101n {vdd}
 + 13700n {vdd} 13701n 0 14100n 0 14101n {vdd} 14350n {vdd} 14351n 0
 + 15000n 0 15001n {vdd} 15500n {vdd} 15501n 0 21000n 0 21001n {vdd}
 + 21500n {vdd} 21501n 0 22700n 0 22701n {vdd} 23200n {vdd} 23201n 0
-+ 34700n 0 34701n {vdd} 35200n {vdd} 35201n 0 36400n 0 36401n {vdd})
++ 34700n 0 34701n {vdd} 35200n {vdd} 35201n 0 36400n 0 36401n {vdd}
++ 79600n {vdd} 79601n 0 80000n 0 80001n {vdd} 80400n {vdd} 80401n 0
++ 80800n 0 80801n {vdd})
 Rd0    d0_s D0   50
 
 Vd1    d1_s 0 PWL(0 0 500n 0 501n {vdd} 1700n {vdd} 1701n 0 2100n 0 2101n {vdd}
@@ -85,7 +90,9 @@ Vd1    d1_s 0 PWL(0 0 500n 0 501n {vdd} 1700n {vdd} 1701n 0 2100n 0 2101n {vdd}
 + 13700n {vdd} 13701n 0 14100n 0 14101n {vdd} 14350n {vdd} 14351n 0
 + 16000n 0 16001n {vdd} 16500n {vdd} 16501n 0 21000n 0 21001n {vdd}
 + 21500n {vdd} 21501n 0 23700n 0 23701n {vdd} 24200n {vdd} 24201n 0
-+ 34700n 0 34701n {vdd} 35200n {vdd} 35201n 0 36400n 0 36401n {vdd})
++ 34700n 0 34701n {vdd} 35200n {vdd} 35201n 0 36400n 0 36401n {vdd}
++ 79600n {vdd} 79601n 0 80000n 0 80001n {vdd} 80400n {vdd} 80401n 0
++ 80800n 0 80801n {vdd})
 Rd1    d1_s D1   50
 
 Vd2    d2_s 0 PWL(0 0 500n 0 501n {vdd} 1700n {vdd} 1701n 0 2100n 0 2101n {vdd}
@@ -101,7 +108,9 @@ Vd2    d2_s 0 PWL(0 0 500n 0 501n {vdd} 1700n {vdd} 1701n 0 2100n 0 2101n {vdd}
 + 13700n {vdd} 13701n 0 14100n 0 14101n {vdd} 14350n {vdd} 14351n 0
 + 17000n 0 17001n {vdd} 17500n {vdd} 17501n 0 21000n 0 21001n {vdd}
 + 21500n {vdd} 21501n 0 24700n 0 24701n {vdd} 25200n {vdd} 25201n 0
-+ 34700n 0 34701n {vdd} 35200n {vdd} 35201n 0 36400n 0 36401n {vdd})
++ 34700n 0 34701n {vdd} 35200n {vdd} 35201n 0 36400n 0 36401n {vdd}
++ 79600n {vdd} 79601n 0 80000n 0 80001n {vdd} 80400n {vdd} 80401n 0
++ 80800n 0 80801n {vdd})
 Rd2    d2_s D2   50
 
 Vd3    d3_s 0 PWL(0 0 500n 0 501n {vdd} 1700n {vdd} 1701n 0 2100n 0 2101n {vdd}
@@ -117,7 +126,9 @@ Vd3    d3_s 0 PWL(0 0 500n 0 501n {vdd} 1700n {vdd} 1701n 0 2100n 0 2101n {vdd}
 + 13700n {vdd} 13701n 0 14100n 0 14101n {vdd} 14350n {vdd} 14351n 0
 + 18000n 0 18001n {vdd} 18500n {vdd} 18501n 0 21000n 0 21001n {vdd}
 + 21500n {vdd} 21501n 0 25700n 0 25701n {vdd} 26200n {vdd} 26201n 0
-+ 34700n 0 34701n {vdd} 35200n {vdd} 35201n 0 36400n 0 36401n {vdd})
++ 34700n 0 34701n {vdd} 35200n {vdd} 35201n 0 36400n 0 36401n {vdd}
++ 79600n {vdd} 79601n 0 80000n 0 80001n {vdd} 80400n {vdd} 80401n 0
++ 80800n 0 80801n {vdd})
 Rd3    d3_s D3   50
 
 Vd4    d4_s 0 PWL(0 0 500n 0 501n {vdd} 1700n {vdd} 1701n 0 2100n 0 2101n {vdd}
@@ -133,7 +144,9 @@ Vd4    d4_s 0 PWL(0 0 500n 0 501n {vdd} 1700n {vdd} 1701n 0 2100n 0 2101n {vdd}
 + 13700n {vdd} 13701n 0 14100n 0 14101n {vdd} 14350n {vdd} 14351n 0
 + 19000n 0 19001n {vdd} 19500n {vdd} 19501n 0 21000n 0 21001n {vdd}
 + 21500n {vdd} 21501n 0 26700n 0 26701n {vdd} 27200n {vdd} 27201n 0
-+ 34700n 0 34701n {vdd} 35200n {vdd} 35201n 0 36400n 0 36401n {vdd})
++ 34700n 0 34701n {vdd} 35200n {vdd} 35201n 0 36400n 0 36401n {vdd}
++ 79600n {vdd} 79601n 0 80000n 0 80001n {vdd} 80400n {vdd} 80401n 0
++ 80800n 0 80801n {vdd})
 Rd4    d4_s D4   50
 
 Vd5    d5_s 0 PWL(0 0 1700n 0 1701n {vdd} 2100n {vdd} 2101n 0 2500n 0 2501n {vdd}
@@ -148,7 +161,9 @@ Vd5    d5_s 0 PWL(0 0 1700n 0 1701n {vdd} 2100n {vdd} 2101n 0 2500n 0 2501n {vdd
 + 12900n 0 12901n {vdd} 13300n {vdd} 13301n 0 13700n 0 13701n {vdd}
 + 14100n {vdd} 14101n 0 21000n 0 21001n {vdd} 21500n {vdd} 21501n 0
 + 27700n 0 27701n {vdd} 28200n {vdd} 28201n 0 34700n 0 34701n {vdd}
-+ 35200n {vdd} 35201n 0 36400n 0 36401n {vdd} 57400n {vdd} 57401n 0)
++ 35200n {vdd} 35201n 0 36400n 0 36401n {vdd} 57400n {vdd} 57401n 0
++ 79600n 0 79601n {vdd} 80000n {vdd} 80001n 0 80400n 0 80401n {vdd}
++ 80800n {vdd} 80801n 0)
 Rd5    d5_s D5   50
 
 Vd6    d6_s 0 PWL(0 0 21000n 0 21001n {vdd} 21500n {vdd} 21501n 0 28700n 0
@@ -176,7 +191,7 @@ Vd10   d10_s 0 PWL(0 0 21000n 0 21001n {vdd} 21500n {vdd} 21501n 0 32700n 0
 + 35200n {vdd} 35201n 0 36400n 0 36401n {vdd} 57400n {vdd} 57401n 0)
 Rd10   d10_s D10  50
 
-Vflt   flt_s 0 PWL(0 0 500n 0 501n {vdd} 14350n {vdd} 14351n 0)
+Vflt   flt_s 0 PWL(0 0 500n 0 501n {vdd} 14350n {vdd} 14351n 0 78400n 0 78401n {vdd})
 Rflt   flt_s FLT  50
 
 Vterm  term_s 0 PWL(0 0 500n 0 501n {vdd} 1700n {vdd} 1701n 0 2100n 0 2101n {vdd}
@@ -191,7 +206,8 @@ Vterm  term_s 0 PWL(0 0 500n 0 501n {vdd} 1700n {vdd} 1701n 0 2100n 0 2101n {vdd
 + 12500n 0 12501n {vdd} 12900n {vdd} 12901n 0 13300n 0 13301n {vdd}
 + 13700n {vdd} 13701n 0 14100n 0 14101n {vdd} 14350n {vdd} 14351n 0
 + 20000n 0 20001n {vdd} 20500n {vdd} 20501n 0 33700n 0 33701n {vdd}
-+ 34200n {vdd} 34201n 0)
++ 34200n {vdd} 34201n 0 78400n 0 78401n {vdd} 79600n {vdd} 79601n 0
++ 80000n 0 80001n {vdd} 80400n {vdd} 80401n 0 80800n 0 80801n {vdd})
 Rterm  term_s TERM 50
 
 Vt0    t0_s 0 PWL(0 0 2320n 0 2321n {vdd} 3120n {vdd} 3121n 0 3920n 0 3921n {vdd}
@@ -214,8 +230,8 @@ Rt2    t2_s T2   50
 Vt3    t3_s 0 PWL(0 0 7920n 0 7921n {vdd} 14350n {vdd} 14351n 0 22050n 0 22051n {vdd})
 Rt3    t3_s T3   50
 
-* half-step plate parked at VREFP
-Vth    th_s 0 0
+* half-step plate on Y for the P comparison of the second closing slot only
+Vth    th_s 0 PWL(0 0 80220n 0 80221n {vdd} 80620n {vdd} 80621n 0)
 Rth    th_s TH   50
 
 Vrstx  rstx_s 0 PWL(0 0 500n 0 501n {vdd} 1100n {vdd} 1101n 0 1500n 0 1501n {vdd}
@@ -239,11 +255,16 @@ Vrstx  rstx_s 0 PWL(0 0 500n 0 501n {vdd} 1100n {vdd} 1101n 0 1500n 0 1501n {vdd
 + 12700n 0 12701n {vdd} 12800n {vdd} 12801n 0 13100n 0 13101n {vdd}
 + 13200n {vdd} 13201n 0 13500n 0 13501n {vdd} 13600n {vdd} 13601n 0
 + 13900n 0 13901n {vdd} 14000n {vdd} 14001n 0 14300n 0 14301n {vdd}
-+ 14800n {vdd} 14801n 0 22000n 0 22001n {vdd} 22500n {vdd} 22501n 0)
++ 14800n {vdd} 14801n 0 22000n 0 22001n {vdd} 22500n {vdd} 22501n 0
++ 78400n 0 78401n {vdd} 79000n {vdd} 79001n 0 79400n 0 79401n {vdd}
++ 79500n {vdd} 79501n 0 79800n 0 79801n {vdd} 79900n {vdd} 79901n 0
++ 80200n 0 80201n {vdd} 80300n {vdd} 80301n 0 80600n 0 80601n {vdd}
++ 80700n {vdd} 80701n 0)
 Rrstx  rstx_s RSTX 50
 
 Vrsty  rsty_s 0 PWL(0 0 500n 0 501n {vdd} 1000n {vdd} 1001n 0 14300n 0 14301n {vdd}
-+ 14700n {vdd} 14701n 0 22000n 0 22001n {vdd} 22400n {vdd} 22401n 0)
++ 14700n {vdd} 14701n 0 22000n 0 22001n {vdd} 22400n {vdd} 22401n 0
++ 78400n 0 78401n {vdd} 78900n {vdd} 78901n 0)
 Rrsty  rsty_s RSTY 50
 
 * ----------------------------------------------------------------------------
@@ -253,7 +274,7 @@ Rrsty  rsty_s RSTY 50
 .save v(X) v(Y)
 
 .control
-tran 10n 78.4u 0 100n
+tran 10n 81u 0 100n
 linearize v(X) v(Y)
 let vx = v(X)
 let vy = v(Y)
@@ -341,6 +362,21 @@ end
 if vecmax(yw) > ymax
   let ymax = vecmax(yw)
 end
+let yw = vy[7895,8099]
+if vecmin(yw) < ymin
+  let ymin = vecmin(yw)
+end
+if vecmax(yw) > ymax
+  let ymax = vecmax(yw)
+end
+
+* half-step plate at trim 8, against a slot without it
+let errref = vx[7979] - vx[7959]
+let errhalf = vx[8059] - vx[8039]
+let v = 1e3*errref
+echo "cal_err_p8_closing_mv = $&v"
+let v = 1e3*(errhalf - errref)
+echo "half_step_mv = $&v"
 
 * The P error rises through zero with the code, the N error falls.
 let np = mean(errp lt 0)*16
@@ -410,6 +446,11 @@ if np > 0 & np < 16 & nn > 0 & nn < 16
   echo "balance_code_n = $&balancen"
   echo "cal_step_mv = $&calstep"
   echo "trim_step_lsb = $&trimstep"
+
+  * The plate moves polarity P's crossing down by its step over the code
+  * step there.
+  let v = (errhalf - errref)/(errp[kp+1] - errp[kp])
+  echo "half_shift_code = $&v"
 else
   echo "error: the carry error has no zero between trim codes 0 and 15"
 end
