@@ -259,9 +259,11 @@ Xct3_1 tc3 VSS sky130_fd_pr__cap_mim_m3_1 w=7.79 l=7.79
 Xct3_2 tc3 VSS sky130_fd_pr__cap_mim_m3_1 w=7.79 l=7.79
 Xct3_3 tc3 VSS sky130_fd_pr__cap_mim_m3_1 w=7.79 l=7.79
 
-* Half-step plate, half the area of t, on Y for polarity P's comparisons
-* only, so that the two polarities' crossings interleave at half a code
-Xcth   tch VSS sky130_fd_pr__cap_mim_m3_1 w=3.86 l=3.86
+* Half-step plate on Y for polarity P's comparisons only, so that the two
+* polarities' crossings interleave at half a code. Its switch and route add
+* about 7 fF, so the plate is drawn below half the area of t to move P's
+* crossing by half a code at balance (0.50 at tt on the extracted core).
+Xcth   tch VSS sky130_fd_pr__cap_mim_m3_1 w=3.50 l=3.50
 
 * Bottom-plate switches, 0.84 um a unit, each bit within 40 uV in 8 ns at
 * ss. Gates wider than 6.72 um are drawn in 6.72 um fingers, and the bit-10

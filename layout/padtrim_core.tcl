@@ -516,7 +516,7 @@ set trim_column {tch tc3 tc3 tc3 tc3 tc2 tc2 tc1 tc0}
 
 # MIM sizes (um), as in the schematic
 set bridge_size 7.56
-set trim_size   {tc0 5.46 tc1 7.79 tc2 7.79 tc3 7.79 tch 3.86}
+set trim_size   {tc0 5.46 tc1 7.79 tc2 7.79 tc3 7.79 tch 3.50}
 
 # Columns with the via3 strip on the left
 set mirrored_columns {2 4 6 8 11 13 15}

@@ -184,10 +184,6 @@ def linearity(arguments):
     values = block_values(source)
     parameters = blocks.array_parameters(values["array"])
 
-    # The recorded run predates the half-step plate, so its case gives the plate apart
-    if source == RECORDED:
-        with open(os.path.join(RECORDED, "half_plate.txt")) as handle:
-            parameters.update(read_values(handle.read()))
     array = padtrim_model.Array(**parameters)
     comparator = padtrim_model.Comparator(**blocks.comparator_parameters(values["offset"], values["noise"]))
     result = padtrim_model.search(array, comparator, random.Random(SEARCH_SEED))

@@ -37,7 +37,7 @@ def recorded(name):
 
 
 def parameters():
-    array = model.Array(**blocks.array_parameters(recorded("array")), **recorded("half_plate"))
+    array = model.Array(**blocks.array_parameters(recorded("array")))
     comparator = model.Comparator(**blocks.comparator_parameters(recorded("offset"), recorded("noise")))
     return array, comparator
 
@@ -179,11 +179,11 @@ def test_final_code_within_one_code_of_the_model(code, accepted):
 
 
 def test_part_one_code_from_the_model_passes_and_two_fail():
-    # The model's balance of the recorded values is 7.27, which the search
+    # The model's balance of the recorded values is 7.13, which the search
     # with the half-step plate rounds to 7
     array, comparator = parameters()
     model_code = procedure.model_final_code(array, comparator)
-    assert model.balance_code(array) == pytest.approx(7.27, abs=0.01)
+    assert model.balance_code(array) == pytest.approx(7.13, abs=0.01)
     assert model_code == 7
     for shift, accepted in ((-1, True), (1, True), (-2, False), (2, False)):
         crossing = {code: ((0, 1) if code < model_code + shift else (1, 0)) for code in range(16)}
@@ -279,8 +279,8 @@ def test_expected_differences_follow_the_model_carries(windows):
             assert window.expected / lsb == pytest.approx(1.0 + carries[window.second_code], abs=1e-6)
     before = next(window for window in found if window.name == "trim 0 code 31 to 32")
     after = next(window for window in found if window.name == "trim 8 code 31 to 32")
-    assert before.expected == pytest.approx(-1270e-6, abs=2e-6)
-    assert after.expected == pytest.approx(502e-6, abs=2e-6)
+    assert before.expected == pytest.approx(-1243e-6, abs=2e-6)
+    assert after.expected == pytest.approx(528e-6, abs=2e-6)
 
 
 def test_window_tolerance_is_spread_noise_and_droop(windows):
@@ -290,7 +290,7 @@ def test_window_tolerance_is_spread_noise_and_droop(windows):
     before = next(window for window in found if window.name == "trim 0 code 31 to 32")
     carry = model.carry_dnl(array, 0)[32]
     spread = max(carry + 4.88, -4.20 - carry)
-    assert spread == pytest.approx(0.569, abs=1e-3)
+    assert spread == pytest.approx(0.640, abs=1e-3)
     expected = (spread + procedure.hold_droop_lsb()) * lsb + procedure.difference_noise()
     assert before.tolerance == pytest.approx(expected, rel=1e-9)
 
