@@ -374,6 +374,41 @@ def test_residual_figures(balance, code):
     assert result["plate_step_codes"] == pytest.approx(0.5, abs=0.01)
 
 
+def residuals(plate_share):
+    """Final code less balance over a uniform balance and an offset of 0.6 code rms.
+
+    Forty balances evenly over one code and twenty offsets at the normal
+    quantiles part the two polarities' crossings by plus and minus the offset.
+    """
+    spread = statistics.NormalDist(0.0, 0.6)
+    found = []
+    for index in range(40):
+        array = centring(7.0 + (index + 0.5) / 40)
+        array = replace(array, half_plate=plate_share * 2 * array.half_plate)
+        per_code = model.calibration_step(array, 8) - model.calibration_step(array, 7)
+        balance = model.balance_code(array)
+        for quantile in range(20):
+            offset = spread.inv_cdf((quantile + 0.5) / 20) * per_code
+            final = model.search(array, Comparator(offset, 0.0), random.Random(1)).final_code
+            found.append(final - balance)
+    return found
+
+
+def test_residual_with_the_plate_is_centred():
+    found = residuals(0.5)
+    assert statistics.fmean(found) == pytest.approx(0.0, abs=0.02)
+    assert math.sqrt(statistics.fmean(value * value for value in found)) == pytest.approx(0.32, abs=0.02)
+    assert -0.77 < min(found) < -0.7 and 0.7 < max(found) < 0.77
+
+
+def test_residual_without_the_plate_is_the_ceiling():
+    # A plate of a millionth of a step moves no crossing past a code
+    found = residuals(1e-6)
+    assert statistics.fmean(found) == pytest.approx(0.25, abs=0.02)
+    assert math.sqrt(statistics.fmean(value * value for value in found)) == pytest.approx(0.41, abs=0.02)
+    assert -0.52 < min(found) < -0.4 and 0.95 < max(found) < 1.02
+
+
 # ----------------------------------------------------------------------------
 # Worst DNL with its sign
 # ----------------------------------------------------------------------------
