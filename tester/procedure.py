@@ -179,8 +179,8 @@ DROOP_FF_LSB = 0.052
 DROOP_FF_TIME = 100e-6
 
 # Spread of the model bench over its ten seeds at each of tt, ss and ff (LSB)
-CARRY_DNL_BEFORE_TRIM_SEEDS = (-4.88, -4.20)   # carry DNL before trim
-DNL_AFTER_TRIM_SEEDS = (-0.63, 0.60)           # DNL at every code after trim
+CARRY_DNL_BEFORE_TRIM_SEEDS = (-4.71, -3.88)   # carry DNL before trim
+DNL_AFTER_TRIM_SEEDS = (-0.47, 0.24)           # DNL at every code after trim
 
 
 def difference_filter(frequency):

@@ -289,8 +289,8 @@ def test_window_tolerance_is_spread_noise_and_droop(windows):
     lsb = procedure.BUFFER_GAIN * (x[1] - x[0]) / 2047
     before = next(window for window in found if window.name == "trim 0 code 31 to 32")
     carry = model.carry_dnl(array, 0)[32]
-    spread = max(carry + 4.88, -4.20 - carry)
-    assert spread == pytest.approx(0.640, abs=1e-3)
+    spread = max(carry + 4.71, -3.88 - carry)
+    assert spread == pytest.approx(0.470, abs=1e-3)
     expected = (spread + procedure.hold_droop_lsb()) * lsb + procedure.difference_noise()
     assert before.tolerance == pytest.approx(expected, rel=1e-9)
 
@@ -337,7 +337,7 @@ def test_carry_at_the_seeded_extremes_passes_and_beyond_fails(windows):
     window = next(window for window in found if window.name == "trim 0 code 255 to 256")
     x = model.levels(array, 0, (0, 2047))
     lsb = procedure.BUFFER_GAIN * (x[1] - x[0]) / 2047
-    steps = [((1.0 - 4.88) * lsb, True), ((1.0 - 4.20) * lsb, True)]
+    steps = [((1.0 - 4.71) * lsb, True), ((1.0 - 3.88) * lsb, True)]
     for side in (-1, 1):
         steps.append((window.expected + side * (window.tolerance - 0.05 * lsb), True))
         steps.append((window.expected + side * (window.tolerance + 0.05 * lsb), False))
