@@ -349,3 +349,105 @@ given with what was done.
        wrong sign, a doubled reading and a missing read, pass a part one
        code from the model and fail one two codes away. The recorded
        forced-trim run at tt passes every window.
+
+5 Review of the built channel
+=============================
+
+The landed channel was read against the specification and the plan for
+faults between its parts, and the plan beyond the specification was then
+read against the built netlists and logic (E1 to E5). The refresh findings
+D3 and E2 to E4 belong to the refresh work that holds OUT during a refresh
+and adds the automatic refresh, which is not built yet. They stand in
+``signoff/pending`` until it is.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 27 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The search takes the ceiling of the balance code, so at small
+       offset the residual lies between 0 and one trim step above balance
+       (tt nominal: balance 7.38, code 8, worst carry +0.33 LSB), while the
+       documents said the carries lie within half a step of zero.
+     - Serious
+     - A half-step plate on Y in polarity P only (Section 7.1 of the
+       plan), and the documents give the residual as measured.
+     - The logic bench's centring cases: a balance of 7.3 ends at code 7
+       (code 8 before the plate, recorded in
+       ``runs/logic_centring_before.txt``), 7.7 at 8, and 7.9 with the
+       crossings 0.45 code either side at 8 for both signs. The same three
+       cases on the model, and the model's residual over a uniform balance
+       (mean 0, 0.32 step rms, within 0.75 step). carry_dnl nominal
+       within +/-0.25 LSB at every corner (channel bench).
+   * - D2
+     - The comparator's arrival in the flow's constraints (60 ns after the
+       falling edge) came from no bench, while the comparator bench
+       measured 79 ns at ss at its staircase overdrive.
+     - Minor
+     - The decision time is measured against overdrive from 10 mV to
+       10 uV at every corner, the arrival is set from the ss figure at
+       10 uV with the strobe output's bound and a margin (100 ns), and the
+       flow is rerun on it.
+     - The decision bench at tt, ss and ff and its row
+       comparator_decision (at most 87.5 ns from the strobe at 10 uV);
+       the flow rows on the new constraint, where the path from the
+       comparator is now the worst setup path.
+   * - D3
+     - The refresh figures come from test mode, where OUT also drives BUS
+       and ATEST.
+     - Minor
+     - A refresh bench in normal mode, with OUT held during the refresh.
+     - Not built yet, part of the refresh work. Stands in
+       ``signoff/pending``.
+   * - E1
+     - A half-step plate in both polarities pushes odd vote sums a whole
+       step low: balance 7.9 with the crossings 0.45 code either side ends
+       at code 7.
+     - Serious
+     - The plate acts in polarity P alone, so the crossings interleave at
+       half a code and the halved count rounds for any offset.
+     - The logic bench's 7.9 cases with offsets of both signs, which end
+       at code 7 when the plate is held in both polarities (a trial run of
+       the bench, not kept as a fault), and the model's tests of the same
+       cases. The model bench prints the vote sum and the residual of
+       every seed.
+   * - E2
+     - A standard transmission gate in series with OUT has a dead zone at
+       mid-range at ss.
+     - Serious
+     - An lvt hold switch, or the first stage parted from the Miller
+       node.
+     - Not built yet, part of the refresh work. Stands in
+       ``signoff/pending``.
+   * - E3
+     - An automatic refresh delays one write at 1 MS/s.
+     - Serious
+     - A refresh starts in a gap of writes where one comes, and the
+       datasheet states the delay.
+     - Not built yet, part of the refresh work. Stands in
+       ``signoff/pending``.
+   * - E4
+     - The automatic refresh in test mode spoils the tester's windows and
+       the droop bench, and the power bench cannot see it.
+     - Serious
+     - The mode waits while TEST is high and until DONE, and its share of
+       power is computed from one refresh's energy.
+     - Not built yet, part of the refresh work. Stands in
+       ``signoff/pending``.
+   * - E5
+     - The half-step plate's net is Y's in polarity P and VREFP's
+       otherwise, so its capacitance into X or the floating bits acts in
+       calibration only: 1 fF into X moves every carry by about 0.27 LSB.
+     - Serious
+     - The plate stands at the far end of the trim column from the
+       bridge, its route clear of the X strap, and its net counts in the
+       core's calibration-coupling row into X and bits 6 to 10.
+     - calibration_coupling in ``signoff/padtrim_core.toml``: 0.0023 LSB,
+       with no capacitance from the plate's net into X or bits 6 to 10 in
+       the extraction. carry_dnl nominal within +/-0.25 LSB at every
+       corner.

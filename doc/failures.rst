@@ -290,3 +290,55 @@ the block, what was seen, its cause and the fix now in the design.
      - Not taken. Fourteen units leave little margin at ff for mismatch,
        and the twelve-unit variant saves 20 uA only by slowing the loop
        by a fifth, which every settling of X in calibration would follow.
+   * - padtrim_core
+     - The half-step plate drawn at half the area of trim plate 0 (3.86
+       um) moved polarity P's crossing by 0.59 code at tt, not 0.5 (core
+       bench, extracted core).
+     - Its switch and route add about 7 fF to Y, as trim plate 0's do: that
+       plate adds 82 fF where the step from code 7 to 8 is 60 fF. A plate
+       of 0.59 code rounds at 0.59 of a code, so the residual would lean
+       by about 0.09 step towards the code below.
+     - Plate of 3.5 um, which moves the crossing by 0.50, 0.50 and 0.52
+       code at tt, ss and ff (core bench, extracted core). The search
+       then rounds at the middle of a code.
+   * - padtrim_core
+     - With the half-step plate at the top of the trim column, next to
+       trim plate 0, the extracted core had 8.85 fF from the plate's net
+       to tc0.
+     - The plate's route ran beside tc0's for about 90 um. Codes 7 and 8
+       differ in every trim bit, so the plate's share of Y would change
+       from one code to the next.
+     - The plate sits at the bottom end of the trim column, four sites
+       from the bridge, with its own short met4 line inside the tc3 line.
+       Its coupling to all trim nets is 1.62 fF and to X and bits 6 to 10
+       none that the extraction reports.
+
+2 Attempts at the stretch DNL row
+=================================
+
+The stretch row holds the DNL at every code after trim within +/-0.5 LSB on
+the model at every seed. Each attempt is given with the model bench's
+figures over its ten seeds at each of tt, ss and ff (``signoff sim
+signoff/padtrim.toml model --corner tt,ss,ff --samples 10``, extracted core).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 24 24
+
+   * - Attempt
+     - Change
+     - Worst DNL over 30 seeds
+     - Seeds outside +/-0.5 LSB
+   * - None (search takes the ceiling)
+     - The clean-clone sign-off run of 2026-12-23 before the plate.
+     - -0.63 to +0.60 LSB
+     - 5 of 30
+   * - 1, centred residual
+     - Half-step plate in polarity P. Every seed ends at trim code 7 for
+       balances of 6.90 to 7.41, and the residual lies within -0.41 to
+       +0.10 step (-0.18 to +0.05 LSB).
+     - -0.47 to +0.24 LSB (ff seed 3 at the 1024 carry)
+     - 0 of 30
+
+The first attempt meets the row, so the larger upper unit and the other
+arrangement of the upper bits were not tried.
