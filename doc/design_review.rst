@@ -375,8 +375,8 @@ and adds the automatic refresh, which is not built yet. They stand in
        (tt nominal: balance 7.38, code 8, worst carry +0.33 LSB), while the
        documents said the carries lie within half a step of zero.
      - Serious
-     - A half-step plate on Y in polarity P only (Section 7.1 of the
-       plan), and the documents give the residual as measured.
+     - A half-step plate on Y in polarity P only (padtrim architecture,
+       Section 7.1), and the documents give the residual as measured.
      - The logic bench's centring cases: a balance of 7.3 ends at code 7
        (code 8 before the plate, recorded in
        ``runs/logic_centring_before.txt``), 7.7 at 8, and 7.9 with the
