@@ -51,8 +51,8 @@ The blocks are listed in the table below with their sources.
 Block               Contents                             Source
 =================== ==================================== ====================================
 padtrim_core        MIM array, bridge, trim bank,        circuit/padtrim_core.spice, drawn by
-                    bottom-plate switches, top-plate     layout/padtrim_core.tcl
-                    resets
+                    half-step plate, bottom-plate        layout/padtrim_core.tcl
+                    switches, top-plate resets
 padtrim_buffer      Two-stage Miller buffer, gain 2,     circuit/padtrim_buffer.spice
                     res_high_po feedback divider
 padtrim_comparator  Double-tail latch comparator with a  circuit/padtrim_comparator.spice
@@ -122,6 +122,21 @@ self-test where both polarities must vote, otherwise the search restarts, at
 most three times, and then CAL_FAIL rises. A final code of 0 or 15 also
 raises CAL_FAIL.
 
+Each polarity stops voting at the first code at or above its crossing, so
+alone it takes the ceiling of the balance code. A half-step plate on Y
+therefore joins polarity P's comparisons and is parked at VREFP otherwise.
+It moves P's crossing half a code down (0.50 code at tt and ss and 0.52 at
+ff on the extracted core, core bench), so the two polarities' crossings
+interleave at half a code and the halved vote count is the code nearest the
+balance for any comparator offset. Over a uniform balance and an offset of
+0.6 code rms the residual (final code less balance) then has a mean of zero,
+0.32 step rms and a window of +/-0.75 step, and at zero offset it lies within
++/-0.5 step. Without the plate it would have a mean of +0.25 step, 0.41 step
+rms and a window of -0.5 to +1 step. These figures come from the model's
+search over forty balances and twenty offsets (``tests/test_model.py``).
+The plate switches at the rising edge of cycle 0, while X is held by its
+reset, so its own step never reaches a comparison.
+
 Each comparison starts from the same comparator state whatever the last
 decision was. The first stage integrates onto two ramp capacitors until
 either ramp reaches a fixed level, between 0.65 V and 0.7 V at every corner.
@@ -134,7 +149,8 @@ below.
 Time in a polarity  Event
 =================== ===========================================================
 cycle 0 rise        Decision of the last comparison taken; X reset closes;
-                    before polarity P the trim code steps
+                    before polarity P the trim code steps and the half-step
+                    plate joins Y, before polarity N the plate leaves Y
 cycle 0 fall        X reset opens, comparator track closes
 cycle 1 rise        Track opens
 cycle 1 fall        Bottom plates to the end state
@@ -142,8 +158,8 @@ cycle 2 fall        Comparator strobe
 =================== ===========================================================
 
 A channel takes one start cycle, six cycles for each trim code visited and
-four cycles for its final reset, so 6k + 11 cycles from its own start for a
-final code k and at most 101. The group of four calibrates one channel after
+four cycles for its final reset, so 6k + 11 cycles from its own start when
+the search ends at code k, and at most 101. The final code is k or k - 1. The group of four calibrates one channel after
 another and takes the sum of its channels' times, at most 404 cycles
 (101 us at 4 MHz). The calibration times are given in the table below.
 
@@ -155,7 +171,7 @@ Channel 0 from RST_N, nominal, tt, ss and ff    61.8       channel bench, extrac
                                                            run of 2026-12-23
 Channel 0 from RST_N, five seeds a corner       61.8 to    same run
                                                 67.8
-One channel from its start, final code 8        59         logic bench (RTL and gates
+One channel from its start, search ending at 8  59         logic bench (RTL and gates
                                                            in Icarus)
 One channel from its start, final code 15       101        logic bench
 Group of four, every final code 15              404        from the channel figure
@@ -313,13 +329,57 @@ before and after trim, are shown below.
    code (model on the recorded agreement run at tt, extracted core, ``make
    plots``).
 
+4.3 Comparator decision time
+----------------------------
+
+The logic strobes the comparator at the falling edge of cycle 2 and reads
+its output at the next rising edge, 112.5 ns later at the shortest allowed
+half-cycle. The decision bench (``bench/decision.sp``, schematic, nominal)
+finds the comparator's trip point by bisection to 1 uV, then times decisions
+from 10 mV down to 10 uV either side of it, from STROBE at VDD/2 to the
+output at VDD/2. The worse side at each overdrive is given in the table
+below (``runs/decision.txt``).
+
+=========================================== ========== ========== ==========
+Overdrive at BUS                            tt (ns)    ss (ns)    ff (ns)
+=========================================== ========== ========== ==========
+10 mV                                       41.3       71.7       27.2
+1 mV                                        43.0       75.4       28.0
+100 uV                                      43.4       76.3       28.4
+10 uV                                       43.8       76.8       28.8
+Regeneration, 30 uV to 10 uV (ns a decade)  0.39       0.50       0.38
+=========================================== ========== ========== ==========
+
+The time changes little with overdrive, because the first stage stops at a
+fixed ramp level and the latch then regenerates from the frozen ramps at
+about 0.5 ns a decade. The flow takes the decision 100 ns after the falling
+edge: 76.8 ns at ss and 10 uV, the strobe output's 12.5 ns bound and a
+10 ns margin for the drawn comparator's wiring and mismatch, which the
+schematic run leaves out. The row comparator_decision holds the decision at
+10 uV within 87.5 ns of the strobe at every corner, and the flow meets
+timing on this arrival with 5.33 ns of setup slack on the path from the
+comparator, now its worst path.
+
+10 uV is the smallest overdrive stated. A decision that is not ready at the
+read leaves the output latch holding the previous comparison's decision,
+which the logic counts as this comparison's vote. In calibration each trim
+code moves BUS by about 4 mV, so the comparison nearest each crossing has an
+input spread evenly over one step, and it lies within 10 uV of the trip
+point with a probability of 2 x 10 uV / 4 mV, 0.5%, at every corner. That
+is a bound on a late decision: at ss the read leaves about 16 ns past the
+decision at 10 uV, 32 decades of overdrive at 0.5 ns a decade (an
+extrapolation, not simulated). Noise alone flips the same comparison far
+more often, 1.0% to 1.7% of the time, from the comparator noise of 52 to
+86 uV rms at BUS (twice the noise referred to X, noise bench). Either
+changes one vote, which moves the final code by one step at most.
+
 5 Layout
 ========
 
 The core (array, switch row and top-plate resets) is drawn by coordinates in
 one Magic script, ``layout/padtrim_core.tcl``, with the kit's device
-generators. It is 201.4 um by 158.7 um, 0.032 mm2 (signoff's figure,
-31,962 um2). The buffer, comparator, bus switches and logic are not drawn.
+generators. It is 209.3 um by 159.7 um, 0.033 mm2 (signoff's figure,
+33,428 um2). The buffer, comparator, bus switches and logic are not drawn.
 
 .. image:: padtrim_core_layout.png
    :width: 90%
@@ -329,7 +389,9 @@ The layout's matching is listed below.
 - Unit MIMs on one pitch. Bits 6 to 10 are in common centroid about the
   upper block's centre. Bit 5, the lower bits, the termination and the
   bridge form a second common-centroid group, with the trim plates beside
-  it. A ring of grounded dummies surrounds each group.
+  it. The half-step plate is at the end of the trim column farthest from
+  the bridge, on a short line of its own away from the X strap. A ring of
+  grounded dummies surrounds each group.
 - X and Y straps run on met4, and every unit has one identical top-plate
   tab, so each bit sees the same wiring per unit. The calibration coupling
   row below the array measures what the routes still couple into the
@@ -340,9 +402,10 @@ The layout's matching is listed below.
 
 The core's own configuration, ``signoff/padtrim_core.toml``, gives zero DRC
 errors in the kit's KLayout deck and in Magic's full rules, an LVS match of
-537 devices and 26 ports against ``circuit/padtrim_core.spice``, and a
+564 devices and 27 ports against ``circuit/padtrim_core.spice``, and a
 calibration coupling error of 0.0023 LSB (at most 0.1), in the clean-clone
-sign-off run of 2026-12-23.
+sign-off run of 2026-12-23. The extraction reports no capacitance from the
+half-step plate's net into X or bits 6 to 10.
 
 6 Tester procedure
 ==================
@@ -356,7 +419,9 @@ read samples at the falling edge after it.
 --------------------------
 
 TEST rises with ADDR and a forced trim code, and after 8 cycles TEST_CMP runs
-the two polarities of the search at that code. Each polarity is compared an
+the two polarities of the search at that code, polarity P with the
+half-step plate on Y, so that it compares half a code up as in the search.
+Each polarity is compared an
 odd number of times (three by default), and each is judged by the majority
 of its decisions, because a decision next to its crossing can flip with the
 comparator's noise. The scan then steps TRIM_FORCE through the codes, with 8
@@ -364,7 +429,7 @@ cycles of reload between them. From the majorities the procedure takes the
 final code as the search would: half the votes from code 0 up, saturated at
 15, and no code where code 0 fails its self-test. A part passes when its
 final code lies within one code of the model's, which the model's search at
-seed 0 gives for the part's corner (8 for the recorded tt run).
+seed 0 gives for the part's corner (7 for the recorded tt run).
 
 6.2 ATEST windows
 -----------------
@@ -392,9 +457,11 @@ The expected difference is twice the change of X across the carry in the
 model, at that trim code. Each tolerance is the sum of three parts:
 
 - the model's spread over its ten seeds at tt, ss and ff about its own value,
-  from the carry DNL before trim (-4.88 to -4.20 LSB) at trim code 0 and from
-  the DNL at every code after trim (-0.63 to +0.60 LSB) at the final code,
-  both from the clean-clone sign-off run of 2026-12-23;
+  from the carry DNL before trim (-4.71 to -3.88 LSB) at trim code 0 and from
+  the DNL at every code after trim (-0.47 to +0.24 LSB) within one code of
+  the model's final code, both from the model bench with the half-step plate
+  (``signoff sim signoff/padtrim.toml model --corner tt,ss,ff --samples 10``
+  on 2026-12-23, extracted core);
 - the droop over the hold, 0.024 LSB from the droop bench's 0.052 LSB in
   100 us at ff;
 - four standard deviations of the output noise in one difference of two
@@ -403,8 +470,8 @@ model, at that trim code. Each tolerance is the sum of three parts:
   difference, which keeps 0.413 of the 134.9 uV rms over 10 Hz to 1 MHz,
   223 uV in all.
 
-At tt this gives windows of about -1.27 +/- 0.35 mV at trim code 0 and
-+0.50 +/- 0.59 mV at trim code 8. The recorded forced-trim run of the channel
+At tt this gives windows of about -1.24 +/- 0.41 mV at trim code 0 and
++0.53 +/- 0.56 mV at trim code 8. The recorded forced-trim run of the channel
 at tt (agreement bench, 140 ns averages of OUT standing in for the ATEST
 readings) lies within 10 uV of the model in every window. The 20 us averages
 of ATEST and the tester's own load on ATEST have not been simulated. The
@@ -460,6 +527,8 @@ bench.
      - The four slices through the OpenROAD flow on sky130hd at the slow and fast corners with a 5% derate, routed; worst setup and hold slack and the violations of the routed block
    * - busswitch
      - On-resistance of the bus switch over the output range, and its off leakage
+   * - decision
+     - Comparator behind the bus switch and its loads, strobed through a kit buffer; trip point by bisection, then decision times from 10 mV to 10 uV either side of it (Section 4.3)
    * - model
      - Block decks of the array, the comparator's offset and its noise at the run's corner and seed, then the model (Section 7.4)
    * - agreement
@@ -631,8 +700,8 @@ one another and a code adds less than the sum of its bits (see the design
 failures). In calibration bits 6 to 10 float, so X holds bit 5,
 the bridge, its own calibration parasitic and the charge that the moving
 plates couple into the floating bits. The search runs as the logic does: at
-each trim code from 0 up polarity P, then N; a vote is a low decision in P or
-a high one in N; code 0 is a self-test where both must vote, with up to three
+each trim code from 0 up polarity P, with the half-step plate added to Y,
+then N without it; a vote is a low decision in P or a high one in N; code 0 is a self-test where both must vote, with up to three
 restarts; the final code is the vote count halved and saturated at 15, and 0
 or 15 is a failure. Every comparison adds the comparator's offset and a
 noise draw from a fixed seed; the comparator's noise figure already holds the
@@ -641,7 +710,9 @@ with the level, so it cancels. After the search the kT/C of the final reset
 moves every level alike, and the droop of each level over a stated hold
 (100 us) follows from the leakage of X and Y to first order. The model
 reports INL over all 2048 codes and DNL at every code, and the six carries,
-before trim (code 0) and after it.
+before trim (code 0) and after it, with the balance code, the plate's step
+in codes, the vote count and the residual of the search (final code less
+balance, in steps and in LSB).
 
 The model bench (``python3 -m measure.model``, ``make sim-model``) runs three
 block decks side by side, one ngspice process each, in its run folder, at
@@ -649,7 +720,8 @@ the run's corner and seed, with the core as extracted:
 
 - ``bench/array.sp``: one channel with DC controls, VREFP carrying 1 V of AC
   at 100 kHz and X and Y held through 1 GOhm. Each bit, the termination and
-  every trim code are switched in turn; two charge probes give the
+  every trim code are switched in turn, and the half-step plate at trim
+  code 8; two charge probes give the
   capacitance matrix of X and Y, and from it the bridge and the two totals;
   the calibration state gives X's capacitance with bits 6 to 10 floating and
   the coupling. An operating point with X held at 0.2 V and at 0.6 V gives
@@ -678,13 +750,15 @@ adds model_agreement_nominal and inl_model_nominal with the same limits, and
 dnl_model_nominal as a stretch row.
 
 ``tests/test_agreement_recorded.py`` feeds the agreement's computation one
-recorded nominal run at tt (``tests/cases/agreement_tt/``: the block decks'
-and the channel's printed values). The recorded run agrees within 0.02 LSB.
-A model with the bridge 2% large gives 0.69 LSB and fails the row. A model
-with Cp,Y left out gives a gap of 0.42 LSB, below the 0.5 LSB that the test
-asks for, so that case stands as a listed miss (an expected failure that
-does not fail CI): the extracted core's Cp,Y is 41 fF, so leaving it out
-moves the carries by about 0.4 LSB only.
+recorded nominal run at tt on the core with the half-step plate
+(``tests/cases/agreement_tt/``: the block decks' and the channel's printed
+values, taken from ``signoff sim signoff/padtrim.toml agreement --corner tt``
+on 2026-12-23). The channel and the model both end calibration at trim code
+7 and the run agrees within 0.02 LSB. A model with the bridge 2% large gives
+0.69 LSB and fails the row. A model with Cp,Y left out gives a gap of 0.49
+LSB, below the 0.5 LSB that the test asks for, so that case stands as a
+listed miss (an expected failure that does not fail CI): the extracted
+core's Cp,Y is 49 fF, so leaving it out moves the carries by under 0.5 LSB.
 
 The planted fault ``lower_bits_swapped`` swaps bits 0 and 3 at their switches.
 On a copy at tt it gave an INL of -7.2 LSB and a DNL of -14 LSB after trim,

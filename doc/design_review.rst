@@ -212,11 +212,12 @@ simulation time, gave five cases. Each is given with what was done.
        fail.
      - ``bench/agreement.sp`` forces trim codes 0 and 8; the nominal run
        also predicts from block-bench unit values. The recorded nominal
-       run at tt in ``tests/test_agreement_recorded.py`` gives 0.019 LSB,
-       0.69 LSB with the bridge 2% large (fails, as required), and 0.42
-       LSB with Cp,Y left out, which does not exceed 0.5 LSB: that case
-       is a listed miss, since the extracted core's Cp,Y is 41 fF, not
-       the 150 fF of the plan.
+       run at tt in ``tests/test_agreement_recorded.py`` (made again on
+       the core with the half-step plate) gives 0.020 LSB, 0.69 LSB with
+       the bridge 2% large (fails, as required), and 0.49 LSB with Cp,Y
+       left out, which does not exceed 0.5 LSB: that case is a listed
+       miss, since the extracted core's Cp,Y is 49 fF, not the 150 fF of
+       the plan.
    * - T3
      - The run-time budgets did not add up, and CI's recorded time came
        from a loaded machine.

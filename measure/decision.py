@@ -6,7 +6,7 @@ import math
 import os
 import sys
 
-from measure.runlog import MeasureError, need, run_post, run_values
+from measure.runlog import MeasureError, need, read_columns, run_post, run_values
 
 DATA = "decision.dat"
 COLUMNS = ("time", "v(strobe)", "v(comp)", "step_mv")
@@ -21,31 +21,10 @@ STEP_TOLERANCE_MV = 1e-6
 # ----------------------------------------------------------------------------
 
 def read_waves(text):
-    """Columns of an ngspice wrdata file with vector names, by name."""
-    lines = [line.split() for line in text.splitlines() if line.strip()]
-    if not lines:
-        raise MeasureError("empty waveform file")
-    header = lines[0]
-    missing = [name for name in COLUMNS if name not in header]
-    if missing:
-        raise MeasureError("waveform file lacks " + ", ".join(missing))
-    columns = {name: [] for name in header}
-    for number, fields in enumerate(lines[1:], 2):
-        if len(fields) != len(header):
-            raise MeasureError(f"waveform line {number} has {len(fields)} fields, not {len(header)}")
-        for name, word in zip(header, fields):
-            try:
-                value = float(word)
-            except ValueError:
-                raise MeasureError(f"waveform line {number}: {word!r} is not a number") from None
-            if not math.isfinite(value):
-                raise MeasureError(f"waveform line {number}: {word!r} is not finite")
-            columns[name].append(value)
-    times = columns["time"]
-    if len(times) < 2:
-        raise MeasureError("waveform file holds fewer than two points")
-    if any(later <= earlier for earlier, later in zip(times, times[1:])):
-        raise MeasureError("waveform times do not increase")
+    """Columns of the deck's wrdata file, by name; time is its scale."""
+    columns = read_columns(text, COLUMNS)
+    if next(iter(columns)) != "time":
+        raise MeasureError("waveform file does not start with time")
     return columns
 
 

@@ -34,6 +34,35 @@ def read_values(text):
     return values
 
 
+def read_columns(text, needed=()):
+    """Columns of an ngspice wrdata file with one scale and the vectors' names, by name."""
+    lines = [line.split() for line in text.splitlines() if line.strip()]
+    if not lines:
+        raise MeasureError("empty waveform file")
+    header = lines[0]
+    missing = [name for name in needed if name not in header]
+    if missing:
+        raise MeasureError("waveform file lacks " + ", ".join(missing))
+    columns = {name: [] for name in header}
+    for number, fields in enumerate(lines[1:], 2):
+        if len(fields) != len(header):
+            raise MeasureError(f"waveform line {number} has {len(fields)} fields, not {len(header)}")
+        for name, word in zip(header, fields):
+            try:
+                value = float(word)
+            except ValueError:
+                raise MeasureError(f"waveform line {number}: {word!r} is not a number") from None
+            if not math.isfinite(value):
+                raise MeasureError(f"waveform line {number}: {word!r} is not finite")
+            columns[name].append(value)
+    scale = columns[header[0]]
+    if len(scale) < 2:
+        raise MeasureError("waveform file holds fewer than two points")
+    if any(later <= earlier for earlier, later in zip(scale, scale[1:])):
+        raise MeasureError(f"waveform {header[0]} does not increase")
+    return columns
+
+
 def run_values(folder=None):
     folder = folder or os.environ.get("SIGNOFF_DIR")
     if not folder:

@@ -15,6 +15,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
 from measure import blocks, step                        # noqa: E402
+from measure import runlog                               # noqa: E402
 from measure.runlog import MeasureError, read_values    # noqa: E402
 from model import padtrim_model                         # noqa: E402
 from model.linearity import ModelError                  # noqa: E402
@@ -94,21 +95,7 @@ def copy_run(kind, run_folder, work):
 def read_columns(path):
     """A wrdata file written with one scale and the vectors' names."""
     with open(path) as handle:
-        header = handle.readline().split()
-        rows = []
-        for number, line in enumerate(handle, 2):
-            words = line.split()
-            if not words:
-                continue
-            try:
-                rows.append([float(word) for word in words])
-            except ValueError:
-                raise PlotError(f"{path}:{number}: not a row of numbers") from None
-            if len(words) != len(header):
-                raise PlotError(f"{path}:{number}: {len(words)} columns, not {len(header)}")
-    if len(rows) < 2:
-        raise PlotError(f"{path} holds no waveform")
-    return {name: [row[index] for row in rows] for index, name in enumerate(header)}
+        return runlog.read_columns(handle.read())
 
 
 def run_date(folder):

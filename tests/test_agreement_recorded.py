@@ -57,13 +57,13 @@ def test_model_without_parasitic_y_moves_the_carries():
     levels, channel_code = run()
     whole = agreement.figures(levels, array, comparator, channel_code, nominal=True)
     without = agreement.figures(levels, replace(array, parasitic_y=0.0), comparator, channel_code, nominal=True)
-    # Cp,Y of 41 fF on about 3.6 pF weakens the lower array by 1.1%, about
-    # 0.36 LSB at each carry before the trim takes it out
+    # Cp,Y of 49 fF on about 3.6 pF weakens the lower array by 1.3%, about
+    # 0.4 LSB at each carry before the trim takes it out
     assert without["forced_gap_lsb"] > whole["forced_gap_lsb"] + 0.25
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: the extracted core's Cp,Y is 41 fF, not the "
-                   "150 fF of the plan, and leaving it out moves the carries by about 0.4 LSB")
+@pytest.mark.xfail(strict=True, reason="listed miss: the extracted core's Cp,Y is 49 fF, not the "
+                   "150 fF of the plan, and leaving it out moves the carries by about 0.49 LSB")
 def test_model_without_parasitic_y_fails_the_row():
     array, comparator = parameters()
     levels, channel_code = run()
