@@ -14,7 +14,7 @@ LOGIC      := $(BUILD)/logic
 KIT_HD     := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 KIT_V      := $(KIT_HD)/verilog/primitives.v $(KIT_HD)/verilog/sky130_fd_sc_hd.v
 RTL        := rtl/padtrim_logic.sv
-BENCHES    := channel step loop droop power noise memory model agreement core comparator
+BENCHES    := channel step loop droop power noise memory decision model agreement core comparator
 
 export TMPDIR := /tmp
 

@@ -166,10 +166,10 @@ another and takes the sum of its channels' times, at most 404 cycles
 =============================================== ========== ============================
 Case                                            Cycles     Run
 =============================================== ========== ============================
-Channel 0 from RST_N, nominal, tt, ss and ff    61.8       channel bench, extracted
-                                                           core, clean-clone sign-off
-                                                           run of 2026-12-23
-Channel 0 from RST_N, five seeds a corner       61.8 to    same run
+Channel 0 from RST_N, nominal, tt, ss and ff    61.8,      channel bench, extracted
+                                                55.8,      core, clean-clone sign-off
+                                                61.8       run of 2026-12-23 (1408 s)
+Channel 0 from RST_N, five seeds a corner       55.8 to    same run
                                                 67.8
 One channel from its start, search ending at 8  59         logic bench (RTL and gates
                                                            in Icarus)
@@ -239,7 +239,7 @@ falls. The tester's use of test mode is given in Section 6.
 -----------
 
 The figures below come from the whole sign-off run (``signoff run
-signoff/padtrim.toml``) on a clean clone on 2026-12-23 (1949 s), which ended
+signoff/padtrim.toml``) on a clean clone on 2026-12-23 (1408 s), which ended
 in SIGNOFF PASS. The core is simulated from its drawn layout with the
 capacitance that signoff extracts, and every other block from its schematic
 with junction areas and estimated wire loads. The corners are tt (1.8 V,
@@ -250,13 +250,13 @@ signoff's five fixed mismatch samples at each corner.
 =================================================== ================ ================ ================ ==================
 Figure                                              tt               ss               ff               Limit
 =================================================== ================ ================ ================ ==================
-Carry DNL after trim, nominal, worst of six (LSB)   +0.33            -0.09            +0.23            within +/-1
-Carry DNL after trim, five seeds (LSB)              -0.42 to +0.48   -0.34 to +0.56   -0.08 to +0.38   within +/-1
-Endpoint INL at the measured codes, nominal (LSB)   -0.29            +0.12            -0.22            within +/-2
-Calibration of channel 0 from RST_N (cycles)        61.8 to 67.8     61.8 to 67.8     61.8 to 67.8     at most 128
-Final trim code, nominal and five seeds             7 or 8           7 or 8           8                1 to 14
-Span at OUT, nominal (V)                            0.7837           0.7852           0.7821
-LSB at OUT, nominal (uV)                            382.8            383.6            382.1
+Carry DNL after trim, nominal, worst of six (LSB)   -0.11            -0.03            -0.20            within +/-1
+Carry DNL after trim, five seeds (LSB)              -0.16 to +0.35   -0.10 to +0.42   -0.25 to +0.33   within +/-1
+Endpoint INL at the measured codes, nominal (LSB)   +0.09            +0.11            +0.14            within +/-2
+Calibration of channel 0 from RST_N (cycles)        55.8 to 67.8     55.8 to 67.8     61.8 to 67.8     at most 128
+Final trim code, nominal and five seeds             7                7                7 or 8           1 to 14
+Span at OUT, nominal (V)                            0.7838           0.7852           0.7822
+LSB at OUT, nominal (uV)                            382.9            383.6            382.1
 Full-scale settling into 5 pF, up / down (ns)       290 / 290        350 / 340        200 / 240        at most 1000
 Full-scale overshoot, up and down (% of the step)   0                0                0
 Slew rate of the step up, 20% to 80% (V/us)         7.3              6.5              8.0
@@ -264,9 +264,10 @@ Buffer phase margin, 5 pF (deg)                     86.0             93.2       
 Buffer input range for X (V)                        0.054 to 0.809   0.051 to 0.723   0.093 to 0.892   0.17 to 0.62
 Buffer input floor at 1.62 V (V)                                                      0.148            at most 0.17
 Hold droop over 100 us (LSB)                                                          0.052            below 1
-Power at 1 MS/s, logic as transistors (uW)          177.6                                              at most 400
+Power at 1 MS/s, logic as transistors (uW)          177.7                                              at most 400
 Comparator noise at X, from .noise (uV rms)         32.2             26.0             42.9             at most 48.8
 Comparator memory (mV)                              0.0013           0.0006           0.0009           at most 0.1
+Comparator decision at 10 uV, from STROBE (ns)      43.8             76.8             28.8             at most 87.5
 Output noise 10 Hz to 1 MHz, from .noise (uV rms)   126.5            122.6            134.9            below 150 (stretch)
 =================================================== ================ ================ ================ ==================
 
@@ -299,27 +300,42 @@ clean-clone sign-off run, with ten seeds a corner.
 =================================================== ================ ================ ================ ==================
 Figure                                              tt               ss               ff               Limit
 =================================================== ================ ================ ================ ==================
-INL over all 2048 codes after trim, nominal (LSB)   -0.32            -0.10            -0.27            within +/-2
-INL over all 2048 codes after trim, seeds (LSB)     -0.41 to +0.37   -0.29 to +0.46   -0.32 to +0.37   within +/-2
-DNL at every code after trim, nominal (LSB)         +0.33            -0.11            +0.25            within +/-0.5
+INL over all 2048 codes after trim, nominal (LSB)   +0.12            +0.09            -0.16            within +/-2
+INL over all 2048 codes after trim, seeds (LSB)     -0.30 to +0.23   -0.21 to +0.29   -0.33 to +0.25   within +/-2
+DNL at every code after trim, nominal (LSB)         -0.13            -0.11            -0.18            within +/-0.5
                                                                                                        (stretch)
-DNL at every code after trim, seeds (LSB)           -0.56 to +0.58   -0.48 to +0.60   -0.63 to +0.50   within +/-0.5
+DNL at every code after trim, seeds (LSB)           -0.40 to +0.18   -0.33 to +0.24   -0.47 to -0.17   within +/-0.5
                                                                                                        (stretch)
-Carry DNL before trim, seeds (LSB)                  -4.74 to -4.33   -4.61 to -4.20   -4.88 to -4.48
-Balance trim code, seeds                            7.23 to 7.32     7.05 to 7.14     7.40 to 7.49
-Trim step, seeds (LSB)                              0.444 to 0.453   0.453 to 0.458   0.432 to 0.439
-Agreement with the transistors, seeds (LSB)         0.018 to 0.052   0.033 to 0.060   0.062 to 0.217   at most 0.5
-Agreement, nominal, with calibration (LSB)          0.020            0.455            0.158            at most 0.5
-Final trim code, channel / model, nominal           8 / 8            7 / 8            8 / 8
+Carry DNL before trim, seeds (LSB)                  -4.58 to -3.99   -4.46 to -3.88   -4.71 to -4.12
+Balance trim code, seeds                            7.04 to 7.25     6.90 to 7.09     7.19 to 7.41
+Final trim code of the search, seeds                7                7                7
+Residual of the search, seeds (trim steps)          -0.25 to -0.04   -0.09 to +0.10   -0.41 to -0.19
+Plate's shift of P's crossing, seeds (codes)        0.52 to 0.53     0.51             0.55 to 0.57
+Trim step, seeds (LSB)                              0.443 to 0.453   0.453 to 0.478   0.433 to 0.440
+Agreement with the transistors, seeds (LSB)         0.013 to 0.058   0.037 to 0.054   0.045 to 0.228   at most 0.5
+Agreement, nominal, with calibration (LSB)          0.020            0.082            0.157            at most 0.5
+Final trim code, channel / model, nominal           7 / 7            7 / 7            7 / 7
 =================================================== ================ ================ ================ ==================
 
-The DNL at every code misses its stretch limit at 5 of the 30 seeds. After
-trim the carries lie within half a trim step (0.23 LSB) of zero before the
-upper units' mismatch, and that mismatch takes the worst carry of those
-seeds past 0.5 LSB. At ss the channel's search ends one code below the
-model's, which the agreement row takes as one trim step (0.455 LSB). The
-forced-code gap at ff rose from 0.06 to 0.16 LSB when the buffer's output
-stage was doubled, and that rise has not been traced. The model's INL and DNL over all codes at tt, nominal,
+The DNL at every code meets its stretch limit at all 30 seeds, worst -0.47
+LSB at the 1024 carry of ff seed 3. It missed at 5 seeds (-0.63 to +0.60
+LSB) while the search took the ceiling of the balance (design failures,
+Section 2). The seeds' balances lie between 6.90 and 7.41, all below the
+rounding point at 7.5, so every seed ends at code 7 and its residual is
+minus the balance's distance above 7: -0.41 to +0.10 step, -0.18 to +0.05
+LSB, with a mean of -0.12 step. A set of balances within half a code does
+not sample the uniform balance behind the expected spread (mean zero, 0.32
+step rms, within +/-0.75 step, Section 3.2), and every seed's residual lies
+inside that window. Sorted by the parity of their vote sums, 22 seeds had
+15 votes and 8 had 14, both ending at code 7. The worst DNL is -0.47 LSB
+among the odd sums and -0.24 LSB among the even ones, and in both groups it
+sits at a carry where the upper units' mismatch adds to a residual of at
+most 0.18 LSB, so the mismatch is the larger part of it.
+The plate's shift in the model is 0.51 to 0.57 code, a little above the
+core bench's 0.50 to 0.52, since the model takes the plate's capacitance at
+trim code 8. The forced-code gap at ff (0.16 LSB nominal) has been near
+that figure since the buffer's output stage was doubled, and its cause has
+not been traced. The model's INL and DNL over all codes at tt, nominal,
 before and after trim, are shown below.
 
 .. figure:: linearity.png
@@ -653,6 +669,11 @@ are those of the padtrim architecture, Section 5.1.
      - 260
      - 5.5
      - 305 to 323
+   * - decision
+     - 3
+     - 42 to 45
+     - 1
+     - 41 to 44, in the 1408 s run
 
 The machine's speed varied during the day. Earlier runs alone of the same
 benches took 57 CPU s for the model and 426 for the nominal agreement, which
@@ -661,17 +682,14 @@ alone with ngspice, took 386 s then and 232 s later. That deck takes 36,000
 Newton iterations for the forced levels to 23.5 us and 60,000 for the
 calibration that follows (15.4 us to DONE).
 
-In CI the runs of ``signoff/padtrim.toml`` took 12,098 s together, 202
-minutes. The flow ended at 238 s, the channel runs at 1023 s, the seeded
-agreement runs at 1297 s and the seeded model runs at 1393 s. The nominal
-agreement runs start among the configuration's own rows and set the end of
-the spec runs at 1661 s. The fault runs start only after every spec run.
-The inl_model fault rebuilds and extracts the layout and reruns its 30 model
-runs two at a time, which took 281 s, so the configuration ended at 1943 s
-and CI at 1949 s, over the 30-minute aim and within 45 minutes. The excess
-stands as ci_time in ``signoff/pending``. The next clean-clone run, on the
-same benches and circuits, took 1783 s (spec runs 1478 s, faults 299 s),
-within the aim, and gave the same figures. The settings behind each bench's
+In the 1949 s run the runs of ``signoff/padtrim.toml`` took 12,098 s
+together, 202 minutes, and the configuration's spec runs ended at 1661 s
+with its faults 281 s after them. The clean-clone run of 2026-12-23 with the
+half-step plate and the decision bench took 1408 s in all, within the
+30-minute aim: its spec runs took 1133 s and its four planted faults 268 s,
+and the core's configuration ran beside them. The two runs before it, on
+the benches and circuits before the plate, took 1783 and 1843 s. Why this
+run was shorter has not been traced. The settings behind each bench's
 time are given in its deck: Newton at reltol 1e-5 and KLU in the channel,
 step, droop, agreement and refresh benches, reltol 1e-3 in the power bench,
 steps of at most 0.5 ns in the noise bench's timing run, and the nine
@@ -683,7 +701,8 @@ bisection runs of the memory and offset decks.
 ``make crossings`` runs each block's shortest bench (core, loop, noise,
 memory, busswitch) once, outside CI, at seven crossings of process, supply,
 temperature and passives, and writes ``runs/crossings.txt`` (generated, and it
-says so). Every row holds at all seven; the core bench ran on the extracted
+says so). The recorded crossings were run before the core had its half-step
+plate and have not been run again since. Every row holds at all seven; the core bench ran on the extracted
 core, the others on their schematics. The one
 crossing where a block fell short, the buffer's input floor at ff, 85 C and
 1.62 V, was mended (Section 4.1; it is among the design failures) and is kept as
