@@ -384,7 +384,9 @@ and adds the automatic refresh, which is not built yet. They stand in
        crossings 0.45 code either side at 8 for both signs. The same three
        cases on the model, and the model's residual over a uniform balance
        (mean 0, 0.32 step rms, within 0.75 step). carry_dnl nominal
-       within +/-0.25 LSB at every corner (channel bench).
+       within +/-0.25 LSB at every corner (channel bench, extracted core:
+       -0.11, -0.03 and -0.20 LSB at tt, ss and ff, every corner ending at
+       code 7, in the 1408 s clean-clone sign-off run of 2026-12-23).
    * - D2
      - The comparator's arrival in the flow's constraints (60 ns after the
        falling edge) came from no bench, while the comparator bench
@@ -395,9 +397,10 @@ and adds the automatic refresh, which is not built yet. They stand in
        10 uV with the strobe output's bound and a margin (100 ns), and the
        flow is rerun on it.
      - The decision bench at tt, ss and ff and its row
-       comparator_decision (at most 87.5 ns from the strobe at 10 uV);
-       the flow rows on the new constraint, where the path from the
-       comparator is now the worst setup path.
+       comparator_decision (at most 87.5 ns from the strobe at 10 uV:
+       43.8, 76.8 and 28.8 ns); the flow rows on the new constraint,
+       where the path from the comparator is now the worst setup path
+       (5.33 ns of slack).
    * - D3
      - The refresh figures come from test mode, where OUT also drives BUS
        and ATEST.
