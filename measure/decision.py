@@ -3,10 +3,9 @@
 # ============================================================================
 
 import math
-import os
 import sys
 
-from measure.runlog import MeasureError, need, read_columns, run_post, run_values
+from measure.runlog import MeasureError, need, read_columns, run_post, run_text, run_values
 
 DATA = "decision.dat"
 COLUMNS = ("time", "v(strobe)", "v(comp)", "step_mv")
@@ -130,14 +129,7 @@ def figures(values, waves):
 
 
 def read_data(folder=None):
-    folder = folder or os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        raise MeasureError("SIGNOFF_DIR is not set")
-    path = os.path.join(folder, DATA)
-    if not os.path.exists(path):
-        raise MeasureError(f"no waveform file at {path}")
-    with open(path) as handle:
-        return read_waves(handle.read())
+    return read_waves(run_text(DATA, "waveform file", folder))
 
 
 def main():

@@ -63,15 +63,20 @@ def read_columns(text, needed=()):
     return columns
 
 
-def run_values(folder=None):
+def run_text(name, what, folder=None):
+    """Text of one file of the run's folder, SIGNOFF_DIR unless folder is given."""
     folder = folder or os.environ.get("SIGNOFF_DIR")
     if not folder:
         raise MeasureError("SIGNOFF_DIR is not set")
-    path = os.path.join(folder, "run.log")
+    path = os.path.join(folder, name)
     if not os.path.exists(path):
-        raise MeasureError(f"no run log at {path}")
+        raise MeasureError(f"no {what} at {path}")
     with open(path) as handle:
-        return read_values(handle.read())
+        return handle.read()
+
+
+def run_values(folder=None):
+    return read_values(run_text("run.log", "run log", folder))
 
 
 def need(values, *names):
