@@ -332,8 +332,8 @@ among the odd sums and -0.24 LSB among the even ones, and in both groups it
 sits at a carry where the upper units' mismatch adds to a residual of at
 most 0.18 LSB, so the mismatch is the larger part of it.
 The plate's shift in the model is 0.51 to 0.57 code, a little above the
-core bench's 0.50 to 0.52, since the model takes the plate's capacitance at
-trim code 8. The forced-code gap at ff (0.16 LSB nominal) has been near
+core bench's 0.50 to 0.52 (nominal, extracted core), and the cause of that
+difference has not been traced. The forced-code gap at ff (0.16 LSB nominal) has been near
 that figure since the buffer's output stage was doubled, and its cause has
 not been traced. The model's INL and DNL over all codes at tt, nominal,
 before and after trim, are shown below.
